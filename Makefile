@@ -1,0 +1,49 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LIBERTY_TYPICAL := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+
+CELLS := comparator phase_gen sr_latch bootstrap cdac bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/logic/sar_logic.spice
+
+.PHONY: all netlists logic test signoff check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+logic: $(LOGIC)
+
+# xschem exits 0 without a netlist when HOME has no .xschem folder, so the folder is made and the output checked
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@ || { echo "no netlist written for $*"; exit 1; }
+
+cells/cdac.sch: cells/cdac_sch.py
+	$(PYTHON) cells/cdac_sch.py > $@
+
+build/logic/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.tcl
+	@mkdir -p build/logic
+	LIBERTY=$(LIBERTY_TYPICAL) yosys -q -l build/logic/yosys.log -c synth/sar_logic.tcl
+
+$(LOGIC): build/logic/sar_logic.json synth/netlist_to_spice.py
+	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build
