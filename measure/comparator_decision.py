@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Decision time, latch margin, vtail droop and load current of the comparator_decision bench."""
+
+import os
+import sys
+
+import numpy
+
+COLUMNS = [
+    "reset_b", "amplify", "q", "qb", "outp", "outn", "inp", "inn",
+    "vtail", "ramp", "probe_out", "supply_current", "load_n_current", "load_p_current",
+]
+SETTLE_CYCLES = 10
+LOW_WINDOW = 1e-9
+DROOP_LEAD = 0.1e-9
+LEAST_INPUT = 0.25e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """wrdata writes a time and a value column for every vector."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} can't be read: {error}") from error
+    if table.shape[1] != 2 * len(COLUMNS) or table.shape[0] < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not numbers")
+    time = table[:, 0]
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+
+
+def crossings(time, signal, level, rising):
+    """Interpolated times where signal passes level in the given direction."""
+    above = signal > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    step = signal[index + 1] - signal[index]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / step
+
+
+def value_at(time, signal, moment):
+    return float(numpy.interp(moment, time, signal))
+
+
+def cycles(time, waves, vdd):
+    """(start, end) of every evaluation, from reset_b rising to reset_b falling."""
+    rises = crossings(time, waves["reset_b"], vdd / 2, True)
+    falls = crossings(time, waves["reset_b"], vdd / 2, False)
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            spans.append((rise, later[0]))
+    return spans
+
+
+def judged_cycles(time, waves, vdd):
+    spans = cycles(time, waves, vdd)
+    if len(spans) <= SETTLE_CYCLES:
+        raise MeasureError(f"{len(spans)} evaluations, more than {SETTLE_CYCLES} needed")
+    return spans[SETTLE_CYCLES:]
+
+
+def decision(time, waves, vdd, start, end):
+    """Time from reset_b rising to the latch output that must fall crossing 0.1 vdd.
+
+    With inp above inn the comparator pulls outn low, so q is the output that falls."""
+    difference = value_at(time, waves["inp"], start) - value_at(time, waves["inn"], start)
+    if abs(difference) < LEAST_INPUT:
+        raise MeasureError(f"input of {difference * 1e3:.3f} mV at {start * 1e9:.2f} ns has no clear sign")
+    falling, holding = ("q", "qb") if difference > 0 else ("qb", "q")
+    found = crossings(time, waves[falling], 0.1 * vdd, False)
+    found = found[(found > start) & (found < end)]
+    if not len(found):
+        raise MeasureError(f"{falling} does not fall in the evaluation at {start * 1e9:.2f} ns")
+    if value_at(time, waves[holding], end) < 0.9 * vdd or value_at(time, waves[falling], end) > 0.1 * vdd:
+        raise MeasureError(f"the latch does not hold the decision at {end * 1e9:.2f} ns")
+    return found[0] - start, difference > 0
+
+
+def decision_time(time, waves, vdd):
+    """The worse polarity over the judged cycles; both polarities must appear."""
+    worst = {True: None, False: None}
+    for start, end in judged_cycles(time, waves, vdd):
+        delay, positive = decision(time, waves, vdd, start, end)
+        if worst[positive] is None or delay > worst[positive]:
+            worst[positive] = delay
+    if None in worst.values():
+        raise MeasureError("the judged cycles do not hold both input signs")
+    return max(worst.values())
+
+
+def latch_threshold(time, waves, vdd):
+    found = crossings(time, waves["probe_out"], vdd / 2, False)
+    if not len(found):
+        raise MeasureError("the spare NAND never switched")
+    return value_at(time, waves["ramp"], found[0])
+
+
+def low_levels(time, waves, vdd):
+    """Highest level of each comparator output in the last LOW_WINDOW of its losing evaluations."""
+    levels = {"outp": None, "outn": None}
+    for start, end in judged_cycles(time, waves, vdd):
+        difference = value_at(time, waves["inp"], start) - value_at(time, waves["inn"], start)
+        losing = "outn" if difference > 0 else "outp"
+        window = (time >= end - LOW_WINDOW) & (time <= end)
+        if not numpy.any(window):
+            raise MeasureError(f"no samples in the last {LOW_WINDOW * 1e9:.1f} ns before {end * 1e9:.2f} ns")
+        level = float(waves[losing][window].max())
+        if levels[losing] is None or level > levels[losing]:
+            levels[losing] = level
+    if None in levels.values():
+        raise MeasureError("one output never lost in the judged cycles")
+    return levels
+
+
+def latch_margin(time, waves, vdd):
+    threshold = latch_threshold(time, waves, vdd)
+    return threshold - max(low_levels(time, waves, vdd).values())
+
+
+def vtail_droop(time, waves, vdd):
+    """Largest drop of vtail from just before reset_b rises to the fall of amplify, in percent."""
+    amplify_falls = crossings(time, waves["amplify"], vdd / 2, False)
+    worst = None
+    for start, end in judged_cycles(time, waves, vdd):
+        fall = amplify_falls[(amplify_falls > start) & (amplify_falls < end)]
+        if not len(fall):
+            raise MeasureError(f"amplify does not fall in the evaluation at {start * 1e9:.2f} ns")
+        before = value_at(time, waves["vtail"], start - DROOP_LEAD)
+        window = (time >= start) & (time <= fall[0])
+        lowest = min(float(waves["vtail"][window].min()), value_at(time, waves["vtail"], fall[0]))
+        droop = (before - lowest) / before * 100
+        if worst is None or droop > worst:
+            worst = droop
+    return worst
+
+
+def load_current(time, waves, vdd):
+    """Current of the weaker load as amplify falls, the least over the judged cycles."""
+    amplify_falls = crossings(time, waves["amplify"], vdd / 2, False)
+    least = None
+    for start, end in judged_cycles(time, waves, vdd):
+        fall = amplify_falls[(amplify_falls > start) & (amplify_falls < end)]
+        if not len(fall):
+            raise MeasureError(f"amplify does not fall in the evaluation at {start * 1e9:.2f} ns")
+        current = min(abs(value_at(time, waves[name], fall[0])) for name in ("load_n_current", "load_p_current"))
+        if least is None or current < least:
+            least = current
+    return least
+
+
+def supply_power(time, waves, vdd):
+    """Average power of the comparator branch over the judged cycles, firing every cycle."""
+    spans = judged_cycles(time, waves, vdd)
+    period = spans[1][0] - spans[0][0] if len(spans) > 1 else None
+    if period is None:
+        raise MeasureError("one judged cycle gives no period")
+    window = (time >= spans[0][0]) & (time <= spans[0][0] + period * (len(spans) - 1))
+    average = numpy.trapezoid(waves["supply_current"][window], time[window]) / (period * (len(spans) - 1))
+    return vdd * average
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, waves = read_waveforms(os.path.join(folder, "comparator_decision.txt"))
+    print(f"decision_time_ns = {decision_time(time, waves, vdd) * 1e9:.4f}")
+    print(f"latch_threshold_mv = {latch_threshold(time, waves, vdd) * 1e3:.1f}")
+    print(f"latch_margin_mv = {latch_margin(time, waves, vdd) * 1e3:.1f}")
+    print(f"vtail_droop_pct = {vtail_droop(time, waves, vdd):.3f}")
+    print(f"load_current_ua = {load_current(time, waves, vdd) * 1e6:.2f}")
+    print(f"comparator_power_uw = {supply_power(time, waves, vdd) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"comparator_decision: {error}")
