@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all netlists logic test signoff check clean
+.PHONY: all setup netlists logic test signoff check shifted-inputs clean
 
 all: netlists logic
 
@@ -34,16 +34,23 @@ build/logic/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.tcl
 $(LOGIC): build/logic/sar_logic.json synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
 
-test: all
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+
+test: setup all
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: setup all
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
 check: test signoff
+
+# longer runs outside CI, whose results are recorded in doc/design_review.rst
+shifted-inputs: setup all
+	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at input_shift=-0.25,0.25
 
 clean:
 	rm -rf build

@@ -5,11 +5,18 @@ adc_codes: eight DC conversions as transistors, codes and power
 .include ../build/logic/sar_logic.spice
 .include ../tests/cases/adc_codes.spice
 
+* options
+* rshunt gives the floating top plates and boost nodes a DC path for the operating point.
+.option rshunt=1e12
+
 * timing
 .param period=14.2857n
 .param conversion={14*period}
 .param start={1.5*period}
 .param half_lsb={vref/1024}
+
+* input offset from the code centres, in LSB
+.param input_shift=0
 
 * supplies
 Vdd vdd_source 0 {vdd}
@@ -26,8 +33,8 @@ Rrst rst_source rst_n 50
 * inputs
 * Each code centre is applied as the tracking phase of its conversion starts, so every
 * sample follows a large step from the other end of the range.
-.func vin_p(code) {vref/2 + (code - 511.5)*half_lsb}
-.func vin_n(code) {vref/2 - (code - 511.5)*half_lsb}
+.func vin_p(code) {vref/2 + (code - 511.5 + input_shift)*half_lsb}
+.func vin_n(code) {vref/2 - (code - 511.5 + input_shift)*half_lsb}
 Vinp inp_source 0 pwl(0 {vin_p(code1)}
 + {start+1*conversion} {vin_p(code1)} {start+1*conversion+1n} {vin_p(code2)}
 + {start+2*conversion} {vin_p(code2)} {start+2*conversion+1n} {vin_p(code3)}
@@ -64,16 +71,19 @@ Cout0 d0 0 2f
 Cvalid valid 0 2f
 
 * measures
-.meas tran supply_power avg par('-v(vdd)*i(vdd)') from={start} to={start+8*conversion}
-.meas tran reference_power avg par('-v(vref)*i(vref)') from={start} to={start+8*conversion}
-.meas tran logic_power avg par('-v(vdd)*i(v.xadc.vlogic)') from={start} to={start+8*conversion}
+Bsupply_power supply_power 0 V = -v(vdd)*i(Vdd)
+Breference_power reference_power 0 V = -v(vref)*i(Vref)
+Blogic_power logic_power 0 V = v(vdd)*i(v.xadc.vlogic)
+.meas tran supply_power_w avg v(supply_power) from={start} to={start+8*conversion}
+.meas tran reference_power_w avg v(reference_power) from={start} to={start+8*conversion}
+.meas tran logic_power_w avg v(logic_power) from={start} to={start+8*conversion}
 
 .control
 set num_threads=1
-save valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vref i(vdd) i(vref) i(v.xadc.vlogic)
+save valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 supply_power reference_power logic_power
 tran 1n 1632n
-let power = (supply_power + reference_power)*1e6
-let logic = logic_power*1e6
+let power = (supply_power_w + reference_power_w)*1e6
+let logic = logic_power_w*1e6
 echo "power_uw = $&power"
 echo "logic_power_uw = $&logic"
 wrdata adc_codes.txt valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any circuit was designed. Each finding below was
+shown with a failing case, and the plan was fixed before design started. The last column names the
+bench or run of this project that covers the finding, with what it showed. Where a finding is not
+covered yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The decision time was measured until the output difference reached 0.9 vdd. The losing
+       output only falls to the tail node, so the difference never gets there and the measure
+       never fires.
+     - high
+     - Measure from reset_b rising through vdd/2 to the SR latch output that falls, crossing
+       0.1 vdd. The input sign alternates every cycle so the latch flips, and the worse polarity
+       after ten cycles is printed.
+     - RESULT_R1
+   * - R2
+     - At ff_hot the regenerated low level of the comparator sat only 0.06 to 0.12 V below the
+       NAND latch threshold (0.69 V).
+     - high
+     - vcm near 0.5 V, and an output buffer inside the comparator where the margin is short.
+     - RESULT_R2
+   * - R3
+     - With the outputs reset to vdd the loads are off when the amplifier phase begins, and with
+       25 uA of tail the decision took 3.3 to 4 ns at ss_cold.
+     - high
+     - Reset near the loads' diode voltage or give about 50 uA of tail at ss_cold, and cut the tail
+       after the decision. Comparator budget 25 uW.
+     - RESULT_R3
+   * - R4
+     - With both dummies at vss the thresholds fall on the code centres used as test inputs, so
+       every test conversion ends in a comparison at 0 V.
+     - medium
+     - The N dummy goes to vref and the P dummy to vss (cdac port bd).
+     - RESULT_R4
+   * - R5
+     - A comparator that fired during tracking and was reset when the top plates opened put the
+       gate charge of its decided input device on one top plate, 2 to 4 LSB.
+     - high
+     - phase_gen holds the comparator in reset while sample is high.
+     - RESULT_R5
+   * - R6
+     - tail_gate was switched from an undecoupled vtail, which drooped by 10 to 19% at each rising
+       edge and recovered in 1 to 7 ns.
+     - high
+     - vtail decoupled by at least 50 times the tail gate, and the bias cell in every comparator
+       bench.
+     - RESULT_R6
+   * - R7
+     - An NMOS top-plate switch passing vcm is in subthreshold at ss_cold, so after a large step
+       the top plate does not return to vcm in 57 ns.
+     - high
+     - Transmission-gate top-plate switch, and the whole tracking loop at most 7.5 ns at ss_cold.
+     - RESULT_R7
+   * - R8
+     - The bootstrapped sampling NMOS with its bulk on the substrate sees up to 2.32 V gate to bulk
+       at ff_hot, against the lv limit of 1.6 V.
+     - high
+     - Sampling switches and the boosted NMOS in the kit's isolated p-well, tied to vin while
+       tracking and to vss while holding.
+     - RESULT_R8
+   * - R9
+     - The logic was budgeted at 40 uW, but 26 flip-flops at 70 MHz take about 60 uW, and the
+       total came to 160 to 185 uW against a 120 uW budget.
+     - medium
+     - Clock-gated data register, comparator held in reset while sampling, budget raised to 150 uW
+       within the 200 uW limit.
+     - RESULT_R9
+   * - R10
+     - With the planned run times CI took about 130 CPU-minutes, 35 to 40 minutes with faults.
+     - medium
+     - Top level at most 5 minutes a corner with no forced small step, offset samples coarse then
+       fine, model at most 10 minutes.
+     - RESULT_R10
+   * - R11
+     - A late comparator was said to leave the previous decision in the latch, but both outputs
+       sit below the NAND threshold during amplification, so the latch reads q = qb = 1.
+     - low
+     - The model uses the latch's real rule, so a late decision keeps the bit.
+     - RESULT_R11
+   * - R12
+     - The plan did not say which latch output keeps the bit, nor that the diode switches must pass
+       levels near vdd.
+     - low
+     - A decision of 1 keeps the bit (input above the trial level). Switch types are checked by the
+       benches.
+     - RESULT_R12
+   * - S1
+     - Reset had no defined state. With sample high in reset the boost capacitors were never
+       charged, and with sample low the first conversion used a charge that was never sampled.
+       Either way the first code after reset was marked valid and wrong.
+     - high
+     - Reset holds sample low, so the boost capacitors charge. The first falling edge after reset
+       starts a full tracking phase that raises no valid, and valid is high for one clock cycle
+       after each complete conversion.
+     - RESULT_S1
