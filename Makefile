@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic test signoff check shifted-inputs clean
+.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step clean
 
 all: netlists logic
 
@@ -50,7 +50,12 @@ check: test signoff
 
 # longer runs outside CI, whose results are recorded in doc/design_review.rst
 shifted-inputs: setup all
-	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at input_shift=-0.25,0.25
+	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at input_shift=-0.25,0.25 -j 2 \
+		--out build/signoff/shifted_inputs
+
+threshold-step: setup all
+	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at m1_threshold_shift=0.002 \
+		--out build/signoff/threshold_step
 
 clean:
 	rm -rf build

@@ -7,7 +7,9 @@ adc_codes: eight DC conversions as transistors, codes and power
 
 * options
 * rshunt gives the floating top plates and boost nodes a DC path for the operating point.
-.option rshunt=1e12
+* With trapezoidal integration at reltol=1e-3 Newton breaks down when a decision reaches the
+* logic after a coarse step, so the step is held to 100 ps instead of tightening reltol.
+.option method=trap reltol=1e-3 rshunt=1e12
 
 * timing
 .param period=14.2857n
@@ -17,6 +19,10 @@ adc_codes: eight DC conversions as transistors, codes and power
 
 * input offset from the code centres, in LSB
 .param input_shift=0
+
+* threshold step on the comparator's M1, in V
+.param m1_threshold_shift=0
+.csparam m1_threshold_shift={m1_threshold_shift}
 
 * supplies
 Vdd vdd_source 0 {vdd}
@@ -74,14 +80,19 @@ Cvalid valid 0 2f
 Bsupply_power supply_power 0 V = -v(vdd)*i(Vdd)
 Breference_power reference_power 0 V = -v(vref)*i(Vref)
 Blogic_power logic_power 0 V = v(vdd)*i(v.xadc.vlogic)
-.meas tran supply_power_w avg v(supply_power) from={start} to={start+8*conversion}
-.meas tran reference_power_w avg v(reference_power) from={start} to={start+8*conversion}
-.meas tran logic_power_w avg v(logic_power) from={start} to={start+8*conversion}
+.csparam power_from={start}
+.csparam power_to={start+8*conversion}
 
 .control
 set num_threads=1
 save valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 supply_power reference_power logic_power
-tran 1n 1632n
+if m1_threshold_shift ne 0
+  alter @n.xadc.xcomp.xm1.nsg13_lv_nmos[delvto] = m1_threshold_shift
+end
+tran 1n 1632n 0 100p
+meas tran supply_power_w avg supply_power from=$&power_from to=$&power_to
+meas tran reference_power_w avg reference_power from=$&power_from to=$&power_to
+meas tran logic_power_w avg logic_power from=$&power_from to=$&power_to
 let power = (supply_power_w + reference_power_w)*1e6
 let logic = logic_power_w*1e6
 echo "power_uw = $&power"

@@ -31,7 +31,52 @@ conversion logic.
  vinn ─ bootstrap ─ gate, well ┘
 ```
 
-RESULTS_HERE
+## Results
+
+Every figure below comes from `signoff run signoff/sar_adc.toml` on the schematic netlists, the run
+that CI repeats at every landing. Worst means the worst of tt, ss_cold (ss, 1.08 V, -40 C) and
+ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. Nothing is extracted yet.
+
+| Row of the specification | Limit | Figure | Corner | Met |
+|---|---|---|---|---|
+| Decision time, 1 mV input | at most 3 ns | 2.79 ns | ss_cold (tt 2.47, ff_hot 2.29) | yes |
+| Offset sigma, 30 mismatch samples | at most 2 mV | 1.89 mV | tt | yes |
+| Eight codes at typical, worst error | at most 2 LSB | 2 LSB | tt | yes |
+| Eight codes at every corner, worst error | at most 4 LSB | 2 LSB | tt (ss_cold 1, ff_hot 0) | yes |
+| Power from vdd and vref, logic included | at most 200 uW | 114 uW | tt | yes |
+| DNL and INL (model) | 0.5 and 1 LSB | not built | | pending |
+| SNDR near Nyquist (model) | at least 56 dB | not built | | pending |
+| Model against transistors | within 1 LSB | not built | | pending |
+| Offset sigma predicted from 1% steps (stretch) | none | 1.77 mV | tt | printed |
+| Input-referred noise from .noise (stretch) | at most 0.4 mV | 1.31 mV | ss_cold (tt 0.72, ff_hot 0.76) | no |
+| SNDR (stretch) | at least 59 dB | not built | | pending |
+| Amplifier-phase pole, real part | below 0 | -83.9 MHz | ss_cold (tt -654, ff_hot -470) | yes |
+| Regeneration pole, real part | above 0 | 614 MHz | ss_cold (tt 680, ff_hot 747) | yes |
+
+Seven of the eight test codes convert exactly at every corner. The input at code 1002 comes out
+as 1000 at tt and 1001 at ss_cold, both from the decision of bit 1, whose residue is half an LSB.
+The logic takes 59 uW of the 114 uW at tt and the reference 21 uW.
+
+The poles show the morphing at work. During the amplifier phase the diode-connected loads give a
+pole in the left half-plane, and once the cross-coupling switches close the dominant pole sits in
+the right half-plane, so the same stage regenerates. The noise figure is an estimate from .noise in
+the amplifier phase, because ngspice has no periodic noise analysis and its devices are silent in
+transient. It misses the stretch goal by about three times at ss_cold, and how much of the SNDR budget that costs is for the model to show.
+
+The project adds rows of its own for the block figures that the design review asked for.
+
+| Project row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Tracking error after a full-scale step | at most 0.25 LSB | 0.129 LSB | ss_cold |
+| End of sampling, sample falling to drivers on | at most 1.5 ns | 1.16 ns | ss_cold |
+| Smallest gap in the end-of-sampling order | above 0 | 0.074 ns | ss_cold |
+| MSB settling error after 5.6 ns | at most 0.25 LSB | 0.045 LSB | ff_hot |
+| Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.058 LSB | ff_hot |
+| Safe-operating-area warnings of bootstrap and DAC | 0 | 0 | all |
+| Forward bias of an isolated p-well | at most 300 mV | 252 mV | ff_hot |
+| vtail droop as the tail turns on | at most 2% | 0.79% | ff_hot |
+| Latch threshold less the comparator's low level | at least 100 mV | 546 mV | ss_cold |
+| reset_b while sampling | at most 0.1 V | 0.28 mV | ff_hot |
 
 ## Using the IP
 
