@@ -7,13 +7,12 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.waveforms import MeasureError, read_wrdata  # noqa: E402
+
 BITS = 10
 CONVERSIONS = 8
 READ_DELAY = 3e-9
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_expected(case_path):
@@ -29,14 +28,8 @@ def read_expected(case_path):
 
 
 def read_waveforms(path, columns):
-    """wrdata writes a time and a value column for every vector."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} can't be read: {error}") from error
-    if table.shape[1] != 2 * columns or table.shape[0] < 2:
-        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * columns}")
-    return table[:, 0], table[:, 1::2]
+    time, waves = read_wrdata(path, [str(index) for index in range(columns)])
+    return time, numpy.column_stack(list(waves.values()))
 
 
 def decode(time, signals, vdd):

@@ -6,6 +6,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
+
 COLUMNS = [
     "reset_b", "amplify", "q", "qb", "outp", "outn", "inp", "inn",
     "vtail", "ramp", "probe_out", "supply_current", "load_n_current", "load_p_current",
@@ -16,33 +19,8 @@ DROOP_LEAD = 0.1e-9
 LEAST_INPUT = 0.25e-3
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveforms(path):
-    """wrdata writes a time and a value column for every vector."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} can't be read: {error}") from error
-    if table.shape[1] != 2 * len(COLUMNS) or table.shape[0] < 2:
-        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * len(COLUMNS)}")
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path} holds values that are not numbers")
-    time = table[:, 0]
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, signal, level, rising):
-    """Interpolated times where signal passes level in the given direction."""
-    above = signal > level
-    if rising:
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    step = signal[index + 1] - signal[index]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / step
+    return read_wrdata(path, COLUMNS)
 
 
 def value_at(time, signal, moment):

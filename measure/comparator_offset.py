@@ -6,34 +6,14 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
+
 COLUMNS = ["reset_b", "q", "qb", "inp", "inn"]
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveforms(path, columns=COLUMNS):
-    """wrdata writes a time and a value column for every vector."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} can't be read: {error}") from error
-    if table.shape[1] != 2 * len(columns) or table.shape[0] < 2:
-        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * len(columns)}")
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path} holds values that are not numbers")
-    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    step = signal[index + 1] - signal[index]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / step
+    return read_wrdata(path, columns)
 
 
 def decisions(time, waves, vdd):

@@ -6,16 +6,15 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.waveforms import MeasureError  # noqa: E402
+
 # Below 1 MHz the bias decoupling adds poles near zero, and above 10 GHz the gates' own appear.
 FIT_LOW = 1e6
 FIT_HIGH = 10e9
 ORDERS = (1, 2, 3, 4)
 TOLERANCE = 0.03
 ITERATIONS = 20
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_response(path):
