@@ -26,6 +26,12 @@ vdd. Newton breaks down when the comparator's decision drives the logic and node
 flag the large trial swing of vdd. Replacing every isolbox by a capacitor in a scratch copy moved
 the stop to 224 ns and named vdd instead.
 
-Fix: FIX_HERE
+Fix: adc_codes runs with gear integration at reltol=1e-3 and a maximum step of 100 ps
+(`tran 1n 1632n 0 100p`). The bounded step keeps every decision edge resolved, and the looser
+reltol more than pays for it. Trapezoidal integration with the same step passed the centred inputs
+but stopped at 537 ns with the inputs moved by +0.25 LSB, so gear was kept.
 
-Run: RUN_HERE
+Run: scratch copies of the adc_codes deck at tt, single thread, on a loaded machine. gear at
+reltol=1e-4 had reached 550 ns after 8 minutes, trapezoidal at reltol=1e-3 and 100 ps finished the
+centred inputs in 889 s, and gear at reltol=1e-3 and 100 ps finished the +0.25 LSB inputs in
+824 s, where trapezoidal had stopped.
