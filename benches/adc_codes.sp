@@ -9,7 +9,8 @@ adc_codes: eight DC conversions as transistors, codes and power
 * rshunt gives the floating top plates and boost nodes a DC path for the operating point.
 * At reltol=1e-3 Newton breaks down when a decision reaches the logic after a coarse step, so the
 * step is held to 100 ps instead of tightening reltol, which would double the run time.
-.option method=gear reltol=1e-3 rshunt=1e12
+* Gear with the same step stopped at ff_hot, trapezoidal completes every corner.
+.option method=trap reltol=1e-3 rshunt=1e12
 
 * timing
 .param period=14.2857n

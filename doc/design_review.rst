@@ -49,7 +49,12 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
        every test conversion ends in a comparison at 0 V.
      - medium
      - The N dummy goes to vref and the P dummy to vss (cdac port bd).
-     - RESULT_R4
+     - ``make shifted-inputs`` runs adc_codes at tt with every input moved by -0.25 and +0.25 LSB
+       from its code centre. Seven of the eight codes came out ideal both ways. The input at code
+       1002 gave 1000 and 1001, as it gives 1000 when centred, so the thresholds near the top of
+       the range sit about 1 LSB high (a design note records it). These two runs used gear
+       integration. With the trapezoidal setting that CI now uses, the +0.25 LSB run stops with
+       timestep too small at 537 ns, a miss that stays listed in signoff/pending.
    * - R5
      - A comparator that fired during tracking and was reset when the top plates opened put the
        gate charge of its decided input device on one top plate, 2 to 4 LSB.
@@ -58,7 +63,7 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - phase_gen holds reset_b low while sample is high (project row reset_while_sampling,
        0.28 mV at most). ``make threshold-step`` runs adc_codes at tt with M1's delvto raised by
        2 mV by `alter`. Every one of the eight codes moved by exactly -1 against the run without
-       the step. The slow-ramp sensitivity of M1 (0.996 from offset_sensitivity) gives 1.99 mV
+       the step, with gear and with trapezoidal integration alike. The slow-ramp sensitivity of M1 (0.996 from offset_sensitivity) gives 1.99 mV
        at the comparator, 2.15 mV or 1.10 LSB at the input with the attenuation of 0.927, which
        predicts a shift of -1 at the code centres. Code-centre inputs resolve the shift only to
        0.5 LSB, so the match within 0.25 LSB is not shown yet. The target exits 1 because the

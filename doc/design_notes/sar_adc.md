@@ -26,12 +26,25 @@ vdd. Newton breaks down when the comparator's decision drives the logic and node
 flag the large trial swing of vdd. Replacing every isolbox by a capacitor in a scratch copy moved
 the stop to 224 ns and named vdd instead.
 
-Fix: adc_codes runs with gear integration at reltol=1e-3 and a maximum step of 100 ps
+Fix: adc_codes runs with trapezoidal integration at reltol=1e-3 and a maximum step of 100 ps
 (`tran 1n 1632n 0 100p`). The bounded step keeps every decision edge resolved, and the looser
-reltol more than pays for it. Trapezoidal integration with the same step passed the centred inputs
-but stopped at 537 ns with the inputs moved by +0.25 LSB, so gear was kept.
+reltol more than pays for it. The setting is still fragile. Trapezoidal with the inputs moved by
++0.25 LSB stopped at 537 ns at tt, and gear with the same step ran that case but stopped at 909 ns
+at ff_hot with the centred inputs. Trapezoidal completes the centred inputs at all three corners,
+which is what CI runs, and the fragility stays listed in signoff/pending.
 
-Run: scratch copies of the adc_codes deck at tt, single thread, on a loaded machine. gear at
-reltol=1e-4 had reached 550 ns after 8 minutes, trapezoidal at reltol=1e-3 and 100 ps finished the
-centred inputs in 889 s, and gear at reltol=1e-3 and 100 ps finished the +0.25 LSB inputs in
-824 s, where trapezoidal had stopped.
+Run: adc_codes at tt, ss_cold and ff_hot, single thread each, on a loaded machine. gear at
+reltol=1e-4 had reached 550 ns at tt after 8 minutes. Trapezoidal at reltol=1e-3 and 100 ps took
+889 s at tt, 944 s at ss_cold and 867 s at ff_hot. gear at reltol=1e-3 and 100 ps finished the
++0.25 LSB inputs at tt in 824 s.
+
+## Code 1002 converts low
+
+Cause: not found yet. The input at code 1002 (vinp 0.977 V, vinn 0.023 V) comes out as 1000 at
+tt and 1001 at ss_cold, always through the decision of bit 1, whose residue is +0.5 LSB. The
+seven other codes are exact at every corner, and also with the inputs moved by 0.25 LSB either
+way, so the thresholds near the top of the range sit about 1 LSB high.
+
+Fix: none yet. codes_typical is met at its limit (2 LSB).
+
+Run: adc_codes at tt and ss_cold, and `make shifted-inputs` at tt.
