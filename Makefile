@@ -25,7 +25,7 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "no netlist written for $*"; exit 1; }
 
 cells/cdac.sch: cells/cdac_sch.py
-	$(PYTHON) cells/cdac_sch.py > $@
+	$(PYTHON) cells/cdac_sch.py
 
 build/logic/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.tcl
 	@mkdir -p build/logic

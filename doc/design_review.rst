@@ -109,7 +109,10 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - medium
      - Top level at most 5 minutes a corner with no forced small step, offset samples coarse then
        fine, model at most 10 minutes.
-     - RESULT_R10
+     - One whole run of .ci/run in a clean clone with an empty HOME, on 8 cores, took 1481 s. In
+       build/signoff/sar_adc/report.json the spec check took 1463 s and the fault half_tail 12.5 s.
+       The three adc_codes runs, about 15 minutes each on one thread, set the length. The report
+       gives no seconds for a single bench, so those were not read.
    * - R11
      - A late comparator was said to leave the previous decision in the latch, but both outputs
        sit below the NAND threshold during amplification, so the latch reads q = qb = 1.

@@ -42,7 +42,7 @@ ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. Nothing is extracted yet.
 | Decision time, 1 mV input | at most 3 ns | 2.79 ns | ss_cold (tt 2.47, ff_hot 2.29) | yes |
 | Offset sigma, 30 mismatch samples | at most 2 mV | 1.89 mV | tt | yes |
 | Eight codes at typical, worst error | at most 2 LSB | 2 LSB | tt | yes |
-| Eight codes at every corner, worst error | at most 4 LSB | 2 LSB | tt (ss_cold 1, ff_hot 0) | yes |
+| Eight codes at every corner, worst error | at most 4 LSB | 2 LSB | tt (ss_cold 1, ff_hot 1) | yes |
 | Power from vdd and vref, logic included | at most 200 uW | 114 uW | tt | yes |
 | DNL and INL (model) | 0.5 and 1 LSB | not built | | pending |
 | SNDR near Nyquist (model) | at least 56 dB | not built | | pending |
@@ -54,8 +54,8 @@ ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. Nothing is extracted yet.
 | Regeneration pole, real part | above 0 | 614 MHz | ss_cold (tt 680, ff_hot 747) | yes |
 
 Seven of the eight test codes convert exactly at every corner. The input at code 1002 comes out
-as 1000 at tt and 1001 at ss_cold, both from the decision of bit 1, whose residue is half an LSB.
-The logic takes 59 uW of the 114 uW at tt and the reference 21 uW.
+as 1000 at tt and 1001 at ss_cold and ff_hot, each time from the decision of bit 1, whose residue is half an LSB.
+The logic takes 59 uW of the 114 uW at tt and the reference 21 uW. One adc_codes run takes about 15 minutes on one thread, and the whole of CI took 25 minutes on 8 cores.
 
 The poles show the morphing at work. During the amplifier phase the diode-connected loads give a
 pole in the left half-plane, and once the cross-coupling switches close the dominant pole sits in

@@ -41,10 +41,10 @@ reltol=1e-4 had reached 550 ns at tt after 8 minutes. Trapezoidal at reltol=1e-3
 ## Code 1002 converts low
 
 Cause: not found yet. The input at code 1002 (vinp 0.977 V, vinn 0.023 V) comes out as 1000 at
-tt and 1001 at ss_cold, always through the decision of bit 1, whose residue is +0.5 LSB. The
+tt and 1001 at ss_cold and ff_hot, always through the decision of bit 1, whose residue is +0.5 LSB. The
 seven other codes are exact at every corner, and also with the inputs moved by 0.25 LSB either
 way, so the thresholds near the top of the range sit about 1 LSB high.
 
 Fix: none yet. codes_typical is met at its limit (2 LSB).
 
-Run: adc_codes at tt and ss_cold, and `make shifted-inputs` at tt.
+Run: adc_codes at tt, ss_cold and ff_hot in CI, and `make shifted-inputs` at tt.
