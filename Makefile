@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step clean
+.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step crossings clean
 
 all: netlists logic
 
@@ -56,6 +56,22 @@ shifted-inputs: setup all
 threshold-step: setup all
 	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at m1_threshold_shift=0.002 \
 		--out build/signoff/threshold_step
+
+# shortest bench of each block at the crossings of the ranges, four runs at a time
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := comparator_decision phase_gen_timing sr_latch_function bias_levels cdac_tracking bootstrap_soa
+
+crossings: setup all
+	@mkdir -p build/signoff/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench $$corner"; done; done | \
+	xargs -P 4 -L 1 sh -c 'signoff sim corners/crossings.toml $$0 --corner $$1 \
+		--out build/signoff/crossings/$$0.$$1 > build/signoff/crossings/$$0.$$1.log 2>&1 \
+		|| echo "$$0 at $$1 failed"' | tee build/signoff/crossings/failures.txt
+	@cat build/signoff/crossings/*/spec/table.md | grep -v '^| Row\|^|---' | sort > build/signoff/crossings/rows.md
+	@cat build/signoff/crossings/rows.md
+	@test ! -s build/signoff/crossings/failures.txt
+	@! grep -q 'missed\|not measured' build/signoff/crossings/rows.md
 
 clean:
 	rm -rf build

@@ -131,4 +131,5 @@ Both install the Python packages that they use. While designing, one bench at on
 | measure | Python measurements that the benches call |
 | tests | tests of the measurements, test inputs (cases) and planted faults (faults) |
 | signoff | sign-off configuration, the locked limits and the pending list |
+| corners | the crossings of the supply, temperature and passive ranges, run by `make crossings` outside CI |
 | doc | design review, design notes and datasheet |
