@@ -3,6 +3,7 @@ cdac_tracking: full-scale step, 57 ns of tracking, end of sampling and the MSB t
 .param period=14.2857n
 .param fall_cycle=5
 .param step_time=20.4n
+.param polarity=1
 
 * supplies
 Vdd vdd_src 0 {vdd}
@@ -45,9 +46,9 @@ Xff_2 p2 n2 clk_b d_2 reset_b vdd 0 sg13g2_dfrbp_1
 Xff_1 p1 n1 clk_b d_1 reset_b vdd 0 sg13g2_dfrbp_1
 Xff_0 p0 n0 clk_b d_0 reset_b vdd 0 sg13g2_dfrbp_1
 
-* full-scale step from -1 V to +1 V differential
-Vinp vinp_src 0 PWL(0 0 {step_time} 0 {step_time+0.1n} 1.0)
-Vinn vinn_src 0 PWL(0 1.0 {step_time} 1.0 {step_time+0.1n} 0)
+* full-scale step from -1 V to +1 V differential, or back with polarity=-1
+Vinp vinp_src 0 PWL(0 {0.5-0.5*polarity} {step_time} {0.5-0.5*polarity} {step_time+0.1n} {0.5+0.5*polarity})
+Vinn vinn_src 0 PWL(0 {0.5+0.5*polarity} {step_time} {0.5+0.5*polarity} {step_time+0.1n} {0.5-0.5*polarity})
 Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
@@ -56,8 +57,8 @@ Xboot_p vdd 0 vinp sample gate_p well_p bootstrap
 Xboot_n vdd 0 vinn sample gate_n well_n bootstrap
 Vsense_p vcm vcm_p 0
 Vsense_n vcm vcm_n 0
-Xcdac_p vdd 0 vref vinp gate_p well_p vcm_p sample top_p p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 0 cdac
-Xcdac_n vdd 0 vref vinn gate_n well_n vcm_n sample top_n n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 vdd cdac
+Xcdac_p vdd 0 vref vinp gate_p well_p vcm_p sample reset_b top_p p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 0 cdac
+Xcdac_n vdd 0 vref vinn gate_n well_n vcm_n sample reset_b top_n n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 vdd cdac
 
 * comparator input devices
 Xload_p vdd top_p 0 0 sg13_lv_nmos w=20u l=1u ng=4
@@ -70,6 +71,7 @@ Xload_n vdd top_n 0 0 sg13_lv_nmos w=20u l=1u ng=4
 set num_threads=1
 save v(vdd_src) v(vref_src) v(clk) v(sample) v(top_p) v(top_n) v(vinp) v(vinn)
 + v(gate_p) v(well_p) v(gate_n) v(well_n) v(xcdac_p.sample_buf) v(xcdac_p.enable) v(xcdac_n.enable)
++ v(xcdac_p.down_enable_b) v(xcdac_n.down_enable_b) v(xcdac_p.up_b9) v(xcdac_p.down0) v(xcdac_n.up_b8) v(xcdac_n.down9)
 + i(vsense_p) i(vsense_n)
 
 * reference with ten more cycles of tracking
@@ -103,6 +105,13 @@ meas tran well_start when v(well_p)=0.9 fall=1 td=$&sample_fall
 meas tran well_low when v(well_p)=0.3 fall=1 td=$&sample_fall
 meas tran enable_p when v(xcdac_p.enable)=$&half rise=1 td=$&sample_fall
 meas tran enable_n when v(xcdac_n.enable)=$&half rise=1 td=$&sample_fall
+meas tran down_enable_p when v(xcdac_p.down_enable_b)=$&half fall=1 td=$&sample_fall
+meas tran down_enable_n when v(xcdac_n.down_enable_b)=$&half fall=1 td=$&sample_fall
+* the slowest up and the fastest down of the MSB trial on each side
+meas tran up_p when v(xcdac_p.up_b9)=$&half fall=1 td=$&sample_fall
+meas tran down_p when v(xcdac_p.down0)=$&half rise=1 td=$&sample_fall
+meas tran up_n when v(xcdac_n.up_b8)=$&half fall=1 td=$&sample_fall
+meas tran down_n when v(xcdac_n.down9)=$&half rise=1 td=$&sample_fall
 meas tran edge when v(clk)=$&half rise=1 td=$&sample_fall
 
 let settled_at = sample_fall + 13n
@@ -127,9 +136,9 @@ let enable_first = enable_p
 if enable_n < enable_first
   let enable_first = enable_n
 end
-let enable_last = enable_p
-if enable_n > enable_last
-  let enable_last = enable_n
+let enable_last = down_enable_p
+if down_enable_n > enable_last
+  let enable_last = down_enable_n
 end
 
 * order of the end of sampling
@@ -139,6 +148,12 @@ if well_start - gate_last < margin
 end
 if enable_first - well_low < margin
   let margin = enable_first - well_low
+end
+if down_p - up_p < margin
+  let margin = down_p - up_p
+end
+if down_n - up_n < margin
+  let margin = down_n - up_n
 end
 
 * leakage is the charge through each vcm pin over ten bit cycles,
@@ -157,6 +172,40 @@ echo "sequence_ns = $&sequence_ns"
 echo "order_margin_ns = $&order_margin_ns"
 echo "settle_error_lsb = $&settle_error_lsb"
 echo "leak_lsb = $&leak_lsb"
+
+* charge drawn through the top-plate switches from the emptied well to the first evaluation
+meas tran trial_p integ i(vsense_p) from=$&well_low to=$&edge
+meas tran trial_n integ i(vsense_n) from=$&well_low to=$&edge
+meas tran top_low min v(top_p) from=$&well_low to=$&edge
+let trial_error = abs(trial_p - trial_n)/array_cap/(2*v(vref_src)[0]/1024)
+set step = $curplot
+
+* full-scale step the other way, where the N top plate swings low
+alterparam polarity=-1
+reset
+tran 100p 224n
+let half = v(vdd_src)[0]/2
+meas tran sample_fall when v(sample)=$&half fall=1
+meas tran well_low when v(well_n)=0.3 fall=1 td=$&sample_fall
+meas tran edge when v(clk)=$&half rise=1 td=$&sample_fall
+meas tran trial_p integ i(vsense_p) from=$&well_low to=$&edge
+meas tran trial_n integ i(vsense_n) from=$&well_low to=$&edge
+meas tran top_low min v(top_n) from=$&well_low to=$&edge
+let array_cap = 1025*2.168e-15
+let trial_error = abs(trial_p - trial_n)/array_cap/(2*v(vref_src)[0]/1024)
+
+let step_error = {$step}.trial_error
+let step_low = {$step}.top_low
+let trial_charge_lsb = trial_error
+if step_error > trial_charge_lsb
+  let trial_charge_lsb = step_error
+end
+let top_min_v = top_low
+if step_low < top_min_v
+  let top_min_v = step_low
+end
+echo "trial_charge_lsb = $&trial_charge_lsb"
+echo "top_min_v = $&top_min_v"
 .endc
 
 .end

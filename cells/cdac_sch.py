@@ -6,12 +6,15 @@ import pathlib
 UNIT_SIDE = "1.15u"
 
 # name, units, sampling switch, driver up, driver down (widths in um)
+# The ups are four times the downs down to bit 5. At the MSB trial one side either holds a
+# floating MSB plate up against every other down, or holds the rest up against the MSB down,
+# and an up half as strong let the top plate dip 0.15 V below its final level at ff_hot.
 COLUMNS = [
-    ("9", 512, 2.0, 6.0, 3.0),
-    ("8", 256, 1.0, 3.0, 1.5),
-    ("7", 128, 0.5, 1.5, 0.75),
-    ("6", 64, 0.25, 0.8, 0.4),
-    ("5", 32, 0.15, 0.4, 0.2),
+    ("9", 512, 2.0, 12.0, 3.0),
+    ("8", 256, 1.0, 6.0, 1.5),
+    ("7", 128, 0.5, 3.0, 0.75),
+    ("6", 64, 0.25, 1.6, 0.4),
+    ("5", 32, 0.15, 0.8, 0.2),
     ("4", 16, 0.15, 0.2, 0.15),
     ("3", 8, 0.15, 0.15, 0.15),
     ("2", 4, 0.15, 0.15, 0.15),
@@ -23,7 +26,7 @@ COLUMNS = [
 PORTS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vref"), ("ipin", "vin"),
     ("ipin", "gate"), ("iopin", "well"), ("iopin", "vcm"), ("ipin", "sample"),
-    ("iopin", "top"),
+    ("ipin", "rst_n"), ("iopin", "top"),
 ] + [("ipin", f"b{bit}") for bit in "9876543210"] + [("ipin", "bd")]
 
 
@@ -105,8 +108,9 @@ def build():
         sheet.mos("nmos", f"Msample{bit}", x, 200, switch, "vin", "gate", bottom, "well")
         sheet.mos("pmos", f"Mup{bit}", x, 400, up, bottom, f"up_b{bit}", "vref", "vdd")
         sheet.mos("nmos", f"Mdown{bit}", x, 600, down, bottom, f"down{bit}", "vss", "vss")
-        sheet.gate("nand2_1", f"xup{bit}", x, 800, f"up_b{bit}", f"b{bit}", "enable")
-        sheet.gate("nor2_1", f"xdown{bit}", x, 950, f"down{bit}", f"b{bit}", "enable_b")
+        strength = "nand2_2" if up >= 6.0 else "nand2_1"
+        sheet.gate(strength, f"xup{bit}", x, 800, f"up_b{bit}", f"b{bit}", "enable")
+        sheet.gate("nor2_1", f"xdown{bit}", x, 950, f"down{bit}", f"b{bit}", "down_enable_b")
     sheet.text(40, 230, "Switches follow the\ncapacitor down to\nthe 0.15 um minimum")
     sheet.text(40, 430, "Drivers settle the MSB\nwith tau below 0.45 ns\nat ss_cold")
 
@@ -121,16 +125,25 @@ def build():
     sheet.mos("pmos", "Mtop_p", 300, 1300, 6.0, "top", "sample_b", "vcm", "vdd")
     sheet.text(40, 1340, "The NMOS carries the tracking\ncurrent at ss_cold, where the PMOS\nhardly conducts at vcm. Its leakage\nat ff_hot costs 0.05 LSB")
 
+    sheet.text(600, 1150, "Hold at vcm in reset", 0.3)
+    sheet.mos("nmos", "Mhold_n", 600, 1300, 1.0, "top", "hold", "vcm", "vss")
+    sheet.mos("pmos", "Mhold_p", 800, 1300, 1.0, "top", "rst_n", "vcm", "vdd")
+    sheet.gate("inv_1", "xhold", 700, 1450, "hold", "rst_n")
+    sheet.text(640, 1500, "Reset leaves sample low, so without\nthis switch the top plates float and\nthe first sample pulls vcm off")
+
     sheet.text(900, 1150, "Sample buffers", 0.3)
     sheet.gate("inv_2", "xinvert", 1000, 1300, "sample_b", "sample")
     sheet.gate("inv_4", "xbuffer", 1200, 1300, "sample_buf", "sample_b")
 
     sheet.text(1500, 1150, "Driver enable, late on the falling edge of sample only", 0.3)
     sheet.gate("dlygate4sd3_1", "xdelay", 1600, 1300, "sample_b_delayed", "sample_b")
-    sheet.gate("dlygate4sd1_1", "xdelay_trim", 1800, 1300, "sample_b_late", "sample_b_delayed")
+    sheet.gate("dlygate4sd2_1", "xdelay_trim", 1800, 1300, "sample_b_trim", "sample_b_delayed")
+    sheet.gate("buf_1", "xdelay_buffer", 1950, 1300, "sample_b_late", "sample_b_trim")
     sheet.gate("nand2_2", "xenable_b", 2100, 1300, "enable_b", "sample_b", "sample_b_late")
     sheet.gate("inv_2", "xenable", 2400, 1300, "enable", "enable_b")
+    sheet.gate("nand2_2", "xdown_enable_b", 2700, 1300, "down_enable_b", "sample_b", "enable")
     sheet.text(1500, 1360, "Waits until the bootstrap has\nreleased the gate and emptied\nthe well at ss_cold")
+    sheet.text(2640, 1360, "Downs follow the ups. Downs that lead\ndrag the MSB plate and the top plate\nbelow ground, and the top-plate NMOS\nthen draws charge from vcm")
 
     return "\n".join(sheet.lines) + "\n"
 
