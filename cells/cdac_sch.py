@@ -109,10 +109,11 @@ def build():
         sheet.mos("pmos", f"Mup{bit}", x, 400, up, bottom, f"up_b{bit}", "vref", "vdd")
         sheet.mos("nmos", f"Mdown{bit}", x, 600, down, bottom, f"down{bit}", "vss", "vss")
         strength = "nand2_2" if up >= 6.0 else "nand2_1"
-        sheet.gate(strength, f"xup{bit}", x, 800, f"up_b{bit}", f"b{bit}", "enable")
+        sheet.gate(strength, f"xup{bit}", x, 800, f"up_b{bit}", "enable", f"b{bit}")
         sheet.gate("nor2_1", f"xdown{bit}", x, 950, f"down{bit}", f"b{bit}", "down_enable_b")
     sheet.text(40, 230, "Switches follow the\ncapacitor down to\nthe 0.15 um minimum")
     sheet.text(40, 430, "Drivers settle the MSB\nwith tau below 0.45 ns\nat ss_cold")
+    sheet.text(40, 840, "enable on the input next to the output.\nWith the bit there, the up_b edges at the\nstart of tracking kicked a shared bit\nnet 0.28 V above vdd at ff_hot")
 
     sheet.isolbox("Dwell", 3400, 200, "well", "8u")
 
