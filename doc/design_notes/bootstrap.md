@@ -33,3 +33,7 @@ In the first cut the release followed sample through a single inverter, while th
 ## Release node tied to the well let the gate leak away
 
 To remove the forward bias of the release p-well (up to 252 mV at ff_hot, when the gate drops to the well while release is still near vdd - Vt), Mkeep was fed from the well instead of vdd. Mcascode then had its full gate drive while tracking and drained the gate into the well. bootstrap_soa gave gate_drive_v = 0.94 at ss_cold (1.02 before), and at ff_hot the boost n-well was forward-biased by 851 mV and the main well by 347 mV. We went back to vdd, so the release p-well keeps its 252 mV, within the 300 mV limit.
+
+## With the repaired cdac
+
+The bootstrap itself was not changed when the cdac got its reset hold switches, the later down drivers and the wider up drivers. bootstrap_soa printed no line at tt, ss_cold or ff_hot, and the largest forward bias of an isolated p-well was 246, 224 and 251 mV (`signoff sim signoff/sar_adc.toml bootstrap_soa --corner tt,ss_cold,ff_hot -j 2 --out /work/runs/frontend/soa_v3`). One intermediate cdac drew 8 lines at ff_hot from its up NAND gates, as noted in cdac.md.
