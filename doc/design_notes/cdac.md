@@ -11,7 +11,8 @@ While rst_n is low the sample switches are idle and sample stays low, so a small
 | vdd, vss | supply | |
 | vref | supply | level of a bottom plate whose bit is high |
 | vin | input | sampled input of this side |
-| gate, well | from bootstrap | boosted gate and isolated p-well of the sampling switches |
+| gate | input | boosted gate of the sampling switches, from the bootstrap |
+| well | inout | isolated p-well of the sampling switches, from the bootstrap |
 | vcm | inout | top-plate level while sampling and in reset |
 | sample | input | high while tracking |
 | rst_n | input | low in reset, holds the top plate at vcm |
@@ -31,7 +32,7 @@ When the discharge of the well was moved behind a dlygate4sd3, the well reached 
 
 ## Down drivers ahead of the up drivers
 
-The down drivers shared enable_b with the turn-off of the ups, so at tt the NOR outputs crossed half vdd 110 to 160 ps before the NAND outputs. With a positive full-scale input the P MSB plate floats at vin until its up driver conducts, and every other down dragged it and the top plate below ground. The top-plate NMOS then conducted with its gate at 0 V and took charge from vcm. In a scratch copy of cdac_tracking at tt with that wiring the P top plate fell to -0.356 V and the trial charge was 0.52 LSB (/work/runs/frontend/scratch_old_tt). The down drivers now take down_enable_b = NAND(sample_b, enable), which falls one gate after enable rises and rises with sample_b at the start of tracking. The row msb_trial_charge (at most 0.1 LSB) holds the charge drawn through the vcm pins between the emptied well and the first evaluation, for both full-scale inputs.
+The down drivers shared enable_b with the turn-off of the ups, so at tt the NOR outputs crossed half vdd 110 to 160 ps before the NAND outputs. With a positive full-scale input the P MSB plate floats at vin until its up driver conducts, and every other down dragged it and the top plate below ground. The top-plate NMOS then conducted with its gate at 0 V and took charge from vcm. In a scratch copy of cdac_tracking at tt with that wiring the P top plate fell to -0.356 V and the trial charge was 0.52 LSB (/work/runs/frontend/scratch_old_tt). The down drivers now take down_enable_b = NAND(sample_b, enable), which falls one gate after enable rises and rises as soon as sample_b falls at the start of tracking. The row msb_trial_charge (at most 0.1 LSB) holds the charge drawn through the vcm pins between the emptied well and the first evaluation, for both full-scale inputs.
 
 ## Driver enable early at ss_cold
 
@@ -39,16 +40,15 @@ Taking the NOR gates off enable_b left that node with a single inverter to drive
 
 ## MSB plate dragged down by the other drivers
 
-Even with the downs after the ups, the 6 um up driver could not hold the P MSB plate while eleven downs discharged the rest of the array. At ff_hot the MSB plate fell from 0.95 to 0.48 V, the top plate dipped 0.15 V below its final level to -0.117 V, and the trial charge was 0.087 LSB (/work/runs/frontend/tracking_v1, ff_hot). With a negative full-scale input the N side shows the same effect the other way round, the ups of bits 8 to 0 holding against the MSB down (-0.103 V). The up drivers are now four times the downs from bit 9 to bit 5, and bits 9 and 8 get a nand2_2. The top plate no longer goes below its final level, and the trial charge is 0.030 LSB at ff_hot, most of it the ordinary leakage of the top-plate NMOS over the 6.5 ns.
+Even with the downs after the ups, the 6 um up driver could not hold the P MSB plate while eleven downs discharged the rest of the array. At ff_hot the trial charge was 0.087 LSB and the top plate dipped to -0.117 V, 0.15 V below its final level (/work/runs/frontend/tracking_v1, ff_hot). A shorter copy of that deck showed the MSB plate falling from 0.95 to 0.48 V (/work/runs/frontend/probe). With a negative full-scale input the N side shows the same effect the other way round, the ups of bits 8 to 0 holding against the MSB down (-0.103 V). The up drivers are now four times the downs from bit 9 to bit 5, and bits 9 and 8 get a nand2_2. The top plate no longer goes below its final level, and the trial charge is 0.030 LSB at ff_hot, most of it the ordinary leakage of the top-plate NMOS over the 6.5 ns.
 
 ## Top plates floating in reset
 
-In reset sample is low, so the top plates were connected to nothing and drifted (0.33, 0.08 and 0.89 V at tt, ss_cold and ff_hot). The first sample then shared their charge with vcm, which recovers through its 230 kOhm divider with a time constant near 2.3 us. Mhold_n and Mhold_p (1 um each) now hold the top plates at vcm while rst_n is low. The bench frontend_reset releases reset, tracks for four cycles and reads vcm at the first evaluation against its operating point. The row first_vcm allows 10 mV. In a scratch copy without Mhold_n and Mhold_p, frontend_reset found no operating point at tt and gave vcm_error_mv = 122 at ss_cold and 13.7 at ff_hot (/work/runs/frontend/scratch_nohold_reset).
-
+In reset sample is low, so the top plates were connected to nothing and drifted (0.33, 0.08 and 0.89 V at tt, ss_cold and ff_hot in adc_codes). The first sample then shared their charge with vcm, which recovers through its 230 kOhm divider with a time constant near 2.3 us. Mhold_n and Mhold_p (1 um each) now hold the top plates at vcm while rst_n is low. The bench frontend_reset releases reset, tracks for four cycles and reads vcm at the first evaluation against its operating point. The row first_vcm allows 10 mV. In a scratch copy without Mhold_n and Mhold_p, frontend_reset found no operating point at tt and gave vcm_error_mv = 122 at ss_cold and 13.7 at ff_hot (/work/runs/frontend/scratch_nohold_reset).
 
 ## Bit input pushed above vdd
 
-With the wider ups, bootstrap_soa at ff_hot printed 8 lines for the up NAND gates (/work/runs/frontend/soa_v2). The bench drives all twenty-two bit inputs from one flip-flop. The bit sat on input A, whose NMOS is next to the output, so when enable fell at the start of tracking and every up_b rose, the gate-drain capacitance kicked the shared bit net up to 1.596 V against 1.582 V before (Vgb of the A device, limit 1.6 V). The Vds lines came from net1 between the two NMOS, left floating by enable. enable now takes input A and the bit input B, whose NMOS holds net1 at vss while the bit is high. In a scratch copy the bit net rose only 85 mV above vdd and no line was printed.
+With the wider ups, bootstrap_soa at ff_hot printed 8 lines for the up NAND gates (/work/runs/frontend/soa_v2). The bench drives all twenty-two bit inputs from one flip-flop. The bit sat on input A, whose NMOS is next to the output, so when enable fell at the start of tracking and every up_b rose, the gate-drain capacitance kicked the shared bit net up to 1.596 V, against 1.582 V with the narrower ups (Vgb of the A device, limit 1.6 V, in a copy of the ff_hot deck in /work/runs/frontend/probe_soa). The Vds lines came from net1 between the two NMOS, left floating by enable. enable now takes input A and the bit input B, whose NMOS holds net1 at vss while the bit is high. With the inputs swapped the bit net rose only 85 mV above vdd and no line was printed (probe_soa/swap).
 
 ## Results
 
