@@ -113,7 +113,7 @@ def build():
         sheet.gate("nor2_1", f"xdown{bit}", x, 950, f"down{bit}", f"b{bit}", "down_enable_b")
     sheet.text(40, 230, "Switches follow the\ncapacitor down to\nthe 0.15 um minimum")
     sheet.text(40, 430, "Drivers settle the MSB\nwith tau below 0.45 ns\nat ss_cold")
-    sheet.text(40, 840, "enable on the input next to the output.\nWith the bit there, the up_b edges at the\nstart of tracking kicked a shared bit\nnet 0.28 V above vdd at ff_hot")
+    sheet.text(40, 840, "enable on the input next to the output.\nWith the bit there, the up_b edges at the\nstart of tracking kicked the shared bit\nnet of bootstrap_soa 0.28 V above vdd")
 
     sheet.isolbox("Dwell", 3400, 200, "well", "8u")
 
