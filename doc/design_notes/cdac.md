@@ -68,3 +68,5 @@ Schematic runs from the worktree after the changes above, with `signoff sim sign
 | well_forward_bias | forward_bias_mv | 300 mV | 246 | 224 | 251 | soa_v3 |
 
 The sampling_order margin at ss_cold is set by the driver enable after the emptied well, and at tt and ff_hot by the fastest P down after the slowest P up of the MSB trial.
+
+adc_codes was run once at tt with this cdac (`signoff sim signoff/sar_adc.toml adc_codes --corner tt --out /work/runs/frontend/adc_codes_tt`). All eight inputs converted to their ideal codes (21, 1002, 130, 893, 260, 765, 402 and 611), code_error_lsb = 0, at 115.4 uW. It was not run at ss_cold or ff_hot.
