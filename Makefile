@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step crossings clean
+.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step offset-corners crossings clean
 
 all: netlists logic
 
@@ -54,8 +54,13 @@ shifted-inputs: setup all
 		--out build/signoff/shifted_inputs
 
 threshold-step: setup all
-	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at m1_threshold_shift=0.002 \
+	signoff sim signoff/sar_adc.toml threshold_step --corner tt --at m1_threshold_shift=0.002 \
 		--out build/signoff/threshold_step
+
+# the offset row's 30 mismatch samples at the two extreme corners, three runs at a time
+offset-corners: setup all
+	signoff sim signoff/sar_adc.toml comparator_offset --corner ss_cold,ff_hot --samples 30 -j 3 \
+		--out build/signoff/offset_corners
 
 # shortest bench of each block at the crossings of the ranges, four runs at a time
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs

@@ -41,10 +41,10 @@ Xprobe probe_out ramp vdd vdd 0 sg13g2_nand2_1
 
 .control
 set num_threads=1
-* The load currents are read by device name, which holds for the schematic netlist only.
-save v(reset_b) v(amplify) v(q) v(qb) v(outp) v(outn) v(inp) v(inn) v(vtail) v(ramp) v(probe_out) i(Vcomparator) @n.xdut.xm7.nsg13_lv_pmos[ids] @n.xdut.xm8.nsg13_lv_pmos[ids]
+* measure/comparator_decision.py finds the load fingers by their nets and adds their currents
+save v(reset_b) v(amplify) v(q) v(qb) v(outp) v(outn) v(inp) v(inn) v(vtail) v(ramp) v(probe_out) i(Vcomparator)
 tran 20p 202n
-wrdata comparator_decision.txt v(reset_b) v(amplify) v(q) v(qb) v(outp) v(outn) v(inp) v(inn) v(vtail) v(ramp) v(probe_out) i(Vcomparator) @n.xdut.xm7.nsg13_lv_pmos[ids] @n.xdut.xm8.nsg13_lv_pmos[ids]
+wrdata comparator_decision.txt v(reset_b) v(amplify) v(q) v(qb) v(outp) v(outn) v(inp) v(inn) v(vtail) v(ramp) v(probe_out) i(Vcomparator)
 .endc
 
 .end

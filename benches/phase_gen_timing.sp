@@ -65,12 +65,6 @@ let vtail_droop_pct = 100 * (vtail_first_v - vtail_first_min_v) / vtail_first_v
 let vtail_sag_pct = 100 * (vtail_first_v - vtail_last_v) / vtail_first_v
 print vtail_droop_pct vtail_sag_pct
 
-* tail gate to 90% of vtail
-let tail_settled = 0.9 * vtail_first_v
-meas tran tail_rise_s trig v(reset_b) val=half rise=1 td=t_second targ v(tail_gate) val=tail_settled rise=1 td=t_second
-let tail_rise_ns = tail_rise_s * 1e9
-print tail_rise_ns
-
 * held in reset while sampling
 meas tran sampling_reset_b_max_v max v(reset_b) from=t_sampling to=t_second-1n
 

@@ -15,55 +15,63 @@ C {ipin.sym} -600 -190 0 0 {name=p8 lab=amplify}
 C {ipin.sym} -600 -160 0 0 {name=p9 lab=amplify_b}
 C {ipin.sym} -600 -130 0 0 {name=p10 lab=tail_gate}
 T {loads} -40 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M7 l=0.25u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M7 l=0.35u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=p11 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=p12 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=p13 lab=load_gate_n}
 C {lab_pin.sym} 20 -370 0 1 {name=p14 lab=core_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M8 l=0.25u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M8 l=0.35u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=p15 lab=vdd}
 C {lab_pin.sym} 420 -400 0 1 {name=p16 lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=p17 lab=load_gate_p}
 C {lab_pin.sym} 420 -370 0 1 {name=p18 lab=core_p}
-T {6 um2 each for matching. Short and wide so they reach
-weak inversion, which sets the regeneration speed.} 460 -460 0 0 0.2 0.2 {}
+T {2.1 um2 each. At about a third of the pair's gm/ID,
+so the amplifier phase gains about 3 at DC and more
+while the outputs slew. Longer loads gain more but
+regenerate slower.} 460 -460 0 0 0.2 0.2 {}
 T {input pair} -40 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=0.42u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=p19 lab=core_n}
 C {lab_pin.sym} -20 160 0 0 {name=p20 lab=inp}
 C {lab_pin.sym} 20 160 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 20 190 0 1 {name=p22 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M2 l=0.42u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=p23 lab=core_p}
 C {lab_pin.sym} 380 160 0 0 {name=p24 lab=inn}
 C {lab_pin.sym} 420 160 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 420 190 0 1 {name=p26 lab=tail}
-T {20 um2 each for 1.2 mV of offset sigma. Four fingers,
-to be split into a common-centroid ABBA row with dummies.} 460 100 0 0 0.2 0.2 {}
+T {20 um2 each for 1.2 mV of offset sigma. Wide and short
+for a high gm/ID and a low Vgs, which leaves the tail
+headroom at ss_cold. Twelve fingers, to be split into
+a common-centroid ABBA row with dummies.} 460 100 0 0 0.2 0.2 {}
 T {tail} -40 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M11 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=p27 lab=tail}
-C {lab_pin.sym} -20 360 0 0 {name=p28 lab=tail_enable}
+C {lab_pin.sym} -20 360 0 0 {name=p28 lab=tail_gate}
 C {lab_pin.sym} 20 360 0 1 {name=p29 lab=vss}
 C {lab_pin.sym} 20 390 0 1 {name=p30 lab=tail_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M11 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=p31 lab=tail_mid}
-C {lab_pin.sym} -20 500 0 0 {name=p32 lab=tail_gate}
+C {lab_pin.sym} -20 500 0 0 {name=p32 lab=tail_enable}
 C {lab_pin.sym} 20 500 0 1 {name=p33 lab=vss}
 C {lab_pin.sym} 20 530 0 1 {name=p34 lab=vss}
 T {Forty 1 um fingers, so it mirrors the 1u/0.5u bias replica
 (wider fingers carry 35% more at the same gate voltage).
-About 140 uA at tt. It only flows until the decision.} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 400 400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+About 140 uA at tt. Its gate stays at vtail.} 60 540 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 700 400 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 640 380 0 0 {name=p132 lab=decided}
+C {lab_pin.sym} 640 420 0 0 {name=p133 lab=reset_b}
+C {lab_pin.sym} 760 400 0 1 {name=p134 lab=tail_enable}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 400 400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 340 380 0 0 {name=p35 lab=outp}
 C {lab_pin.sym} 340 420 0 0 {name=p36 lab=outn}
-C {lab_pin.sym} 460 400 0 1 {name=p37 lab=tail_enable}
-T {M12 cuts the tail once the outputs differ, which saves most
-of the static power after the decision. Both outputs low is
-read as undecided, so the tail stays on if the buffer
-threshold sits above the common mode.} 340 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 400 0 1 {name=p37 lab=decided}
+T {M12 switches the tail on for the evaluation and cuts it
+once the outputs differ. We switch below M11 so its gate
+charge stays on vtail. Pulling the gate to vss in each
+reset let vtail sag by 7% over ten cycles.} 340 440 0 0 0.2 0.2 {}
 T {diode switches, closed while amplify is high} 800 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -430 0 1 {name=p38 lab=load_gate_n}
 C {lab_pin.sym} 820 -400 0 0 {name=p39 lab=amplify}
 C {lab_pin.sym} 860 -400 0 1 {name=p40 lab=vss}
@@ -73,7 +81,7 @@ C {lab_pin.sym} 1060 -430 0 1 {name=p42 lab=core_n}
 C {lab_pin.sym} 1020 -400 0 0 {name=p43 lab=amplify_b}
 C {lab_pin.sym} 1060 -400 0 1 {name=p44 lab=vdd}
 C {lab_pin.sym} 1060 -370 0 1 {name=p45 lab=load_gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -400 0 0 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -400 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -430 0 1 {name=p46 lab=load_gate_p}
 C {lab_pin.sym} 1220 -400 0 0 {name=p47 lab=amplify}
 C {lab_pin.sym} 1260 -400 0 1 {name=p48 lab=vss}
@@ -84,40 +92,32 @@ C {lab_pin.sym} 1420 -400 0 0 {name=p51 lab=amplify_b}
 C {lab_pin.sym} 1460 -400 0 1 {name=p52 lab=vdd}
 C {lab_pin.sym} 1460 -370 0 1 {name=p53 lab=load_gate_p}
 T {The PMOS halves pass the load gates up to vdd once a side
-has won. The NMOS halves carry the mid-rail levels. M3 and M4
-are wide because at ss_cold a weaker diode connection loses
-to C5 and C6, and the amplifier phase latches early.} 800 -330 0 0 0.2 0.2 {}
+has won. The NMOS halves carry the mid-rail levels.} 800 -330 0 0 0.2 0.2 {}
 T {cross-coupling switches, closed while amplify is low} 800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -140 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -140 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -170 0 1 {name=p54 lab=load_gate_n}
 C {lab_pin.sym} 820 -140 0 0 {name=p55 lab=amplify_b}
 C {lab_pin.sym} 860 -140 0 1 {name=p56 lab=vss}
 C {lab_pin.sym} 860 -110 0 1 {name=p57 lab=core_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=M5b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=M5b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -170 0 1 {name=p58 lab=core_p}
 C {lab_pin.sym} 1020 -140 0 0 {name=p59 lab=amplify}
 C {lab_pin.sym} 1060 -140 0 1 {name=p60 lab=vdd}
 C {lab_pin.sym} 1060 -110 0 1 {name=p61 lab=load_gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -140 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -140 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -170 0 1 {name=p62 lab=load_gate_p}
 C {lab_pin.sym} 1220 -140 0 0 {name=p63 lab=amplify_b}
 C {lab_pin.sym} 1260 -140 0 1 {name=p64 lab=vss}
 C {lab_pin.sym} 1260 -110 0 1 {name=p65 lab=core_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -140 0 0 {name=M6b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -140 0 0 {name=M6b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -170 0 1 {name=p66 lab=core_n}
 C {lab_pin.sym} 1420 -140 0 0 {name=p67 lab=amplify}
 C {lab_pin.sym} 1460 -140 0 1 {name=p68 lab=vdd}
 C {lab_pin.sym} 1460 -110 0 1 {name=p69 lab=load_gate_p}
-C {sg13g2_pr/cap_cmim.sym} 1640 -140 0 0 {name=C5 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1640 -170 0 1 {name=p70 lab=core_p}
-C {lab_pin.sym} 1640 -110 0 1 {name=p71 lab=load_gate_n}
-C {sg13g2_pr/cap_cmim.sym} 1840 -140 0 0 {name=C6 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1840 -170 0 1 {name=p72 lab=core_n}
-C {lab_pin.sym} 1840 -110 0 1 {name=p73 lab=load_gate_p}
-T {Near vdd/2 at ss_cold neither half of a switch conducts
-well, and the switch delay in the loop slows regeneration
-by up to two times. C5 and C6 (about 110 fF, twice a load
-gate) carry the fast part of the cross-coupling around it.} 1600 -60 0 0 0.2 0.2 {}
+T {The switches are small because their capacitance slows
+both phases more than their resistance does: wider halves
+made ss_cold slower. The regeneration common mode is 0.38
+to 0.61 V over the corners, where the NMOS halves conduct.} 800 -60 0 0 0.2 0.2 {}
 T {reset, while reset_b is low} 800 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 160 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 130 0 1 {name=p74 lab=core_p}
@@ -133,38 +133,61 @@ T {M9 and M10 only equalize. The diode-connected loads then
 lift both sides to just under their threshold, which is
 the reset level V_XX. Nothing pulls down during reset.} 800 230 0 0 0.2 0.2 {}
 T {output buffers} 1240 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 160 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 160 0 0 {name=M13 l=0.35u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=p82 lab=vdd}
 C {lab_pin.sym} 1260 160 0 0 {name=p83 lab=core_p}
 C {lab_pin.sym} 1300 160 0 1 {name=p84 lab=vdd}
 C {lab_pin.sym} 1300 190 0 1 {name=p85 lab=sense_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M14 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M14 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=p86 lab=sense_p}
-C {lab_pin.sym} 1260 260 0 0 {name=p87 lab=core_p}
+C {lab_pin.sym} 1260 260 0 0 {name=p87 lab=tail_gate}
 C {lab_pin.sym} 1300 260 0 1 {name=p88 lab=vss}
-C {lab_pin.sym} 1300 290 0 1 {name=p89 lab=vss}
+C {lab_pin.sym} 1300 290 0 1 {name=p89 lab=sink_p}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 180 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1440 160 0 0 {name=p90 lab=sense_p}
-C {lab_pin.sym} 1440 200 0 0 {name=p91 lab=reset_b}
+C {lab_pin.sym} 1440 200 0 0 {name=p91 lab=amplify_b}
 C {lab_pin.sym} 1560 180 0 1 {name=p92 lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M15 l=0.35u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=p93 lab=vdd}
 C {lab_pin.sym} 1260 400 0 0 {name=p94 lab=core_n}
 C {lab_pin.sym} 1300 400 0 1 {name=p95 lab=vdd}
 C {lab_pin.sym} 1300 430 0 1 {name=p96 lab=sense_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 500 0 0 {name=M16 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 500 0 0 {name=M16 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 1 {name=p97 lab=sense_n}
-C {lab_pin.sym} 1260 500 0 0 {name=p98 lab=core_n}
+C {lab_pin.sym} 1260 500 0 0 {name=p98 lab=tail_gate}
 C {lab_pin.sym} 1300 500 0 1 {name=p99 lab=vss}
-C {lab_pin.sym} 1300 530 0 1 {name=p100 lab=vss}
+C {lab_pin.sym} 1300 530 0 1 {name=p100 lab=sink_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 620 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 590 0 1 {name=p112 lab=sense_p}
+C {lab_pin.sym} 1780 620 0 0 {name=p113 lab=amplify}
+C {lab_pin.sym} 1820 620 0 1 {name=p114 lab=vss}
+C {lab_pin.sym} 1820 650 0 1 {name=p115 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 620 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 590 0 1 {name=p116 lab=sense_n}
+C {lab_pin.sym} 1980 620 0 0 {name=p117 lab=amplify}
+C {lab_pin.sym} 2020 620 0 1 {name=p118 lab=vss}
+C {lab_pin.sym} 2020 650 0 1 {name=p119 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 620 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 590 0 1 {name=p120 lab=sink_p}
+C {lab_pin.sym} 2180 620 0 0 {name=p121 lab=tail_enable}
+C {lab_pin.sym} 2220 620 0 1 {name=p122 lab=vss}
+C {lab_pin.sym} 2220 650 0 1 {name=p123 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 620 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 590 0 1 {name=p124 lab=sink_n}
+C {lab_pin.sym} 2380 620 0 0 {name=p125 lab=tail_enable}
+C {lab_pin.sym} 2420 620 0 1 {name=p126 lab=vss}
+C {lab_pin.sym} 2420 650 0 1 {name=p127 lab=vss}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 420 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1440 400 0 0 {name=p101 lab=sense_n}
-C {lab_pin.sym} 1440 440 0 0 {name=p102 lab=reset_b}
+C {lab_pin.sym} 1440 440 0 0 {name=p102 lab=amplify_b}
 C {lab_pin.sym} 1560 420 0 1 {name=p103 lab=outn}
-T {The skewed inverters trip just below the regeneration
-common mode, so the latch sees the losing side as soon as
-it leaves the common mode. The NAND holds both outputs
-high in reset, and the outputs swing rail to rail.} 1620 260 0 0 0.2 0.2 {}
+T {M13 is a sixth of M7 and M14 is two tail units, so the
+sense node trips a few tens of mV above the common
+mode at every corner and sees the winning side rise. M17 holds
+it low through reset and the amplifier phase, so the
+last decision does not reach the next one, and M19 cuts
+the sink with the tail. The NANDs hold both outputs
+high until amplify falls.} 1620 260 0 0 0.2 0.2 {}
 T {estimated wire load} -40 660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 740 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 0 710 0 1 {name=p104 lab=core_p}
@@ -172,9 +195,9 @@ C {lab_pin.sym} 0 770 0 1 {name=p105 lab=vss}
 C {devices/capa.sym} 200 740 0 0 {name=Cw2 value=3f m=1}
 C {lab_pin.sym} 200 710 0 1 {name=p106 lab=core_n}
 C {lab_pin.sym} 200 770 0 1 {name=p107 lab=vss}
-C {devices/capa.sym} 400 740 0 0 {name=Cw3 value=2f m=1}
+C {devices/capa.sym} 400 740 0 0 {name=Cw3 value=3f m=1}
 C {lab_pin.sym} 400 710 0 1 {name=p108 lab=load_gate_p}
 C {lab_pin.sym} 400 770 0 1 {name=p109 lab=vss}
-C {devices/capa.sym} 600 740 0 0 {name=Cw4 value=2f m=1}
+C {devices/capa.sym} 600 740 0 0 {name=Cw4 value=3f m=1}
 C {lab_pin.sym} 600 710 0 1 {name=p110 lab=load_gate_n}
 C {lab_pin.sym} 600 770 0 1 {name=p111 lab=vss}

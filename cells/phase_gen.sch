@@ -36,31 +36,20 @@ C {lab_pin.sym} 460 200 0 1 {name=p19 lab=amplify}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 200 0 0 {name=xamplify_b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 560 200 0 0 {name=p20 lab=amplify}
 C {lab_pin.sym} 640 200 0 1 {name=p21 lab=amplify_b}
-T {tail switch drive} -60 330 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 400 0 0 {name=xtail_off VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 400 0 0 {name=p22 lab=enable}
-C {lab_pin.sym} 40 400 0 1 {name=p23 lab=tail_off}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 400 0 0 {name=xtail_on VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 160 400 0 0 {name=p24 lab=tail_off}
-C {lab_pin.sym} 240 400 0 1 {name=p25 lab=tail_on}
-T {tail gate switch} 340 330 0 0 0.2 0.2 {}
+T {tail gate} 340 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=Mpass_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=p26 lab=vtail}
-C {lab_pin.sym} 380 420 0 0 {name=p27 lab=tail_on}
+C {lab_pin.sym} 380 420 0 0 {name=p27 lab=vdd}
 C {lab_pin.sym} 420 450 0 1 {name=p28 lab=tail_gate}
 C {lab_pin.sym} 420 420 0 1 {name=p29 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 420 0 0 {name=Mpass_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=p30 lab=vtail}
-C {lab_pin.sym} 580 420 0 0 {name=p31 lab=tail_off}
+C {lab_pin.sym} 580 420 0 0 {name=p31 lab=vss}
 C {lab_pin.sym} 620 450 0 1 {name=p32 lab=tail_gate}
 C {lab_pin.sym} 620 420 0 1 {name=p33 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=Mpulldown l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 390 0 1 {name=p34 lab=tail_gate}
-C {lab_pin.sym} 780 420 0 0 {name=p35 lab=tail_off}
-C {lab_pin.sym} 820 450 0 1 {name=p36 lab=vss}
-C {lab_pin.sym} 820 420 0 1 {name=p37 lab=vss}
 T {vtail sits at 0.33 to 0.47 V over the corners, mid-swing,
-so the tail switch is a transmission gate. The pulldown shares
-tail_off with the PMOS half to keep the two from overlapping.} 340 490 0 0 0.2 0.2 {}
+so the pass gate that stays on is a transmission gate. The
+comparator switches its tail below M11, so tail_gate stays
+at vtail and its charge is not dumped in every reset.} 340 490 0 0 0.2 0.2 {}
 T {8 um because the PMOS half is
 nearly off at ss_cold} 440 440 0 0 0.2 0.2 {}

@@ -2,11 +2,14 @@
 """Decision time, latch margin, vtail droop and load current of the comparator_decision bench."""
 
 import os
+import re
+import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure import comparator_devices  # noqa: E402
 from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
 
 COLUMNS = [
@@ -146,9 +149,54 @@ def supply_power(time, waves, vdd):
     return vdd * average
 
 
+def load_currents(netlist_text):
+    """ngspice lines that sum the drain current of every finger of each load into one vector."""
+    devices = comparator_devices.mos_devices(netlist_text)
+    probes, lines = [], []
+    for name, vector in (("m7", "load_n_current"), ("m8", "load_p_current")):
+        fingers = [f"{comparator_devices.probe(finger)}[ids]" for finger in comparator_devices.role(devices, name)]
+        probes += fingers
+        lines.append(f"let {vector} = {' + '.join(fingers)}")
+    return probes, lines
+
+
+def deck(template, header, netlist, netlist_text):
+    """The bench deck with the run's header and cells, saving and writing the load currents."""
+    probes, sums = load_currents(netlist_text)
+    lines = template.splitlines()
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith("save "):
+            line += " " + " ".join(probes)
+        if line.startswith("wrdata "):
+            body += sums
+            line += " load_n_current load_p_current"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def simulate(folder):
+    """Run the deck in folder through the netlist that signoff gives, layout or schematic."""
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(root, "benches", "comparator_decision.sp")) as handle:
+        template = handle.read()
+    with open(netlist) as handle:
+        text = deck(template, header, netlist, handle.read())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "ngspice.log")) as handle:
+        log = handle.read()
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|failed!", log):
+        raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if "--simulate" in sys.argv:
+        simulate(folder)
     time, waves = read_waveforms(os.path.join(folder, "comparator_decision.txt"))
     print(f"decision_time_ns = {decision_time(time, waves, vdd) * 1e9:.4f}")
     print(f"latch_threshold_mv = {latch_threshold(time, waves, vdd) * 1e3:.1f}")
@@ -161,5 +209,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
+    except (MeasureError, comparator_devices.DeviceError, OSError, KeyError, ValueError) as error:
         sys.exit(f"comparator_decision: {error}")

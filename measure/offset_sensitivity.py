@@ -10,9 +10,9 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import comparator_offset  # noqa: E402
+from measure import comparator_devices, comparator_offset  # noqa: E402
 
-# one device of each matched pair, with its partner
+# one device of each matched pair, with its partner, as roles of measure/comparator_devices.py
 PAIRS = [("m1", "m2"), ("m7", "m8"), ("m3", "m4"), ("m3b", "m4b"), ("m5", "m6"), ("m5b", "m6b"),
          ("m13", "m15"), ("m14", "m16")]
 
@@ -22,36 +22,21 @@ STEP = 0.01
 WORKERS = 2
 # third ramp around the fine result, so that the small sensitivities are not lost in its 0.2 mV steps
 CLOSE_SPAN = 0.25e-3
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class MeasureError(Exception):
     pass
 
 
-def number(text):
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnumk]?)\w*", text.strip().lower())
-    if not found:
-        raise MeasureError(f"'{text}' is not a SPICE number")
-    return float(found[1]) * SUFFIXES.get(found[2], 1)
+def matched_devices(netlist_text):
+    """Every finger of each paired role, found by its nets."""
+    devices = comparator_devices.mos_devices(netlist_text)
+    return {name: comparator_devices.role(devices, name) for pair in PAIRS for name in pair}
 
 
-def devices(netlist_text):
-    """Type, width and length in um of every MOS device of the comparator subcircuit."""
-    body = re.search(r"(?ims)^\.subckt\s+comparator\b(.*?)^\.ends", netlist_text)
-    if not body:
-        raise MeasureError("the netlist has no comparator subcircuit")
-    found = {}
-    for line in body[1].splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            found[fields[0].lower()[1:]] = (fields[5][-4:], number(values["w"]) * 1e6, number(values["l"]) * 1e6)
-    return found
-
-
-def probe(name, kind):
-    return f"@n.xdut.x{name}.nsg13_lv_{kind}"
+def step_alters(fingers, parameter, value):
+    """One alter a finger, so a drawn device split into fingers moves as a whole."""
+    return [f"alter {comparator_devices.probe(finger)}[{parameter}] = {value:.6g}" for finger in fingers]
 
 
 def deck(template, header, netlist, alters):
@@ -101,9 +86,11 @@ def run(folder, name, text, alters, vdd):
 
 
 def thresholds(log, names, found):
+    """Threshold of each role's first finger, from the nominal run's print."""
     values = {}
     for name in names:
-        match = re.search(rf"(?m)^{re.escape(probe(name, found[name][0]))}\[vth\]\s*=\s*(\S+)", log)
+        vector = f"{comparator_devices.probe(found[name][0])}[vth]"
+        match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
         if not match:
             raise MeasureError(f"the nominal run printed no threshold for {name}")
         values[name] = abs(float(match[1]))
@@ -117,8 +104,9 @@ def combine(sensitivities, found):
     opposite sensitivities, so each pair adds 2 (S sigma)^2 to the variance of the offset."""
     contributions = {}
     for name, (threshold_slope, mobility_slope) in sensitivities.items():
-        kind, width, length = found[name]
-        threshold_sigma, mobility_sigma = (value / numpy.sqrt(width * length) for value in MISMATCH[kind])
+        kind = found[name][0]["kind"]
+        gate_area = comparator_devices.area(found[name])
+        threshold_sigma, mobility_sigma = (value / numpy.sqrt(gate_area) for value in MISMATCH[kind])
         contributions[name] = numpy.sqrt(2 * ((threshold_slope * threshold_sigma) ** 2 + (mobility_slope * mobility_sigma) ** 2))
     total = float(numpy.sqrt(sum(value**2 for value in contributions.values())))
     return contributions, total
@@ -132,22 +120,17 @@ def main():
     with open(os.path.join(root, "benches", "comparator_offset.sp")) as handle:
         template = handle.read()
     with open(netlist) as handle:
-        found = devices(handle.read())
-    names = [name for pair in PAIRS for name in pair]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"the comparator has no device {', '.join(missing)}")
+        found = matched_devices(handle.read())
 
-    listing = " ".join(f"{probe(name, found[name][0])}[vth]" for name, _ in PAIRS)
+    listing = " ".join(f"{comparator_devices.probe(found[name][0])}[vth]" for name, _ in PAIRS)
     nominal_alters = ["op", f"print {listing}"]
     nominal, log = run(folder, "nominal", deck(template, header, netlist, nominal_alters), [], vdd)
     vth = thresholds(log, [name for name, _ in PAIRS], found)
 
     jobs = {}
     for name, _ in PAIRS:
-        device = probe(name, found[name][0])
-        jobs[(name, "delvto")] = [f"alter {device}[delvto] = {STEP * vth[name]:.6g}"]
-        jobs[(name, "factuo")] = [f"alter {device}[factuo] = {1 + STEP:.6g}"]
+        jobs[(name, "delvto")] = step_alters(found[name], "delvto", STEP * vth[name])
+        jobs[(name, "factuo")] = step_alters(found[name], "factuo", 1 + STEP)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(run, folder, f"{key[0]}_{key[1]}", deck(template, header, netlist, alters), alters, vdd)
                    for key, alters in jobs.items()}
@@ -170,5 +153,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, comparator_offset.MeasureError, OSError, KeyError, ValueError) as error:
+    except (MeasureError, comparator_devices.DeviceError, comparator_offset.MeasureError, OSError, KeyError,
+            ValueError) as error:
         sys.exit(f"offset_sensitivity: {error}")

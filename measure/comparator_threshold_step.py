@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""adc_codes with the threshold of the comparator's M1 stepped, every finger of it found by its nets."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure import comparator_devices  # noqa: E402
+from measure.waveforms import MeasureError  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+BENCH = os.path.join(ROOT, "benches", "adc_codes.sp")
+ALTER = re.compile(r"(?m)^(\s*)alter @n\.(\S+)\.xm1\.nsg13_lv_nmos\[delvto\]\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
+
+
+def header_parameters(header_text):
+    return {match.lower() for match in re.findall(r"(?im)^\.param\s+(\w+)\s*=", header_text)}
+
+
+def deck(template, header, netlist, header_text, netlist_text):
+    """adc_codes.sp with the run's header and cells, M1's alter spread over its fingers.
+
+    Includes are made absolute from the bench folder, and the deck's own defaults of parameters
+    that the header sets are dropped, so that --at reaches the run."""
+    found = ALTER.search(template)
+    if not found:
+        raise MeasureError("adc_codes.sp holds no alter of the comparator's M1")
+    indent, path, value = found.groups()
+    fingers = comparator_devices.role(comparator_devices.mos_devices(netlist_text), "m1")
+    alters = "\n".join(f"{indent}alter {comparator_devices.probe(finger, path)}[delvto] = {value}" for finger in fingers)
+    text = template[:found.start()] + alters + template[found.end():]
+
+    given = header_parameters(header_text)
+    lines = text.splitlines()
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if include and not os.path.isabs(include[1]):
+            line = f".include {os.path.normpath(os.path.join(ROOT, 'benches', include[1]))}"
+        parameter = re.match(r"(?i)^\.param\s+(\w+)\s*=", line)
+        if parameter and parameter[1].lower() in given:
+            continue
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    texts = []
+    for path in (BENCH, header, netlist):
+        with open(path) as handle:
+            texts.append(handle.read())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(texts[0], header, netlist, texts[1], texts[2]))
+
+    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "ngspice.log")) as handle:
+        log = handle.read()
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|failed!", log):
+        raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
+    for line in log.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "adc_codes.py")], cwd=ROOT,
+                          capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    if post.returncode != 0:
+        raise MeasureError(f"measure/adc_codes.py failed: {post.stderr.strip()}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, comparator_devices.DeviceError, OSError, KeyError) as error:
+        sys.exit(f"comparator_threshold_step: {error}")

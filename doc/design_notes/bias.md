@@ -21,3 +21,5 @@ With the top-plate switch stand-ins added to bias_levels, ngspice could not find
 ## vtail sags over the bit cycles
 
 Every amplifier phase takes the tail gate's charge from vtail and every reset dumps it to vss. With the comparator's tail (20 um by 0.5 um) and 6 pF on vtail, phase_gen_timing gave vtail_sag_pct (first to tenth bit cycle) of 1.97 at ss_cold, 2.44 at tt and 3.39 at ff_hot. Near threshold we estimate that as a tail current loss of up to a quarter. Raising the replica current to 8 uA helped little (2.31 at tt, 3.15 at ff_hot), because vtail and the charge per cycle rise with it. We raised the decoupling to 10 pF instead, which gives 1.43, 1.84 and 2.68, with a droop at each edge (vtail_droop_pct) of 0.28 to 0.30.
+
+Since phase_gen no longer pulls tail_gate to vss in reset (see the phase_gen notes), the sag is gone: vtail_sag_pct is 0.015 (tt), 0.00 (ss_cold) and 0.016 (ff_hot) in phase_gen_timing, run /work/runs/comparator/final_blocks. The 10 pF stay, for the droop at each edge.

@@ -1,6 +1,27 @@
 # comparator design notes
 
-The comparator is the morphing comparator of "A low offset dynamic comparator with morphing amplifier" (Chapter 3, Section 3.2). M1/M2 (20u/1u) are the input pair, M7/M8 (24u/0.25u) the loads, M3/M4 close the diode connection while amplify is high and M5/M6 the cross-coupling while it is low. Around that core we added C5/C6 across the cross-coupling switches, skewed inverters and NANDs as output buffers, and a tail cut (M12, driven by an XNOR of the outputs). In reset, M9/M10 only equalize the two sides, and the diode-connected loads lift both to just under their threshold, which serves as the reset level V_XX.
+The comparator is the morphing comparator of "A low offset dynamic comparator with morphing amplifier" (Chapter 3, Section 3.2). M1/M2 (48u/0.42u, 20 um2) are the input pair and M7/M8 (6u/0.35u) the loads. M3/M4 close the diode connection while amplify is high and M5/M6 the cross-coupling while it is low. In reset, M9/M10 only equalize the two sides, and the diode-connected loads lift both to just under their threshold, which serves as the reset level V_XX.
+
+The amplifier phase gains because the loads run at about a third of the pair's gm/ID. Its DC gain is 2.6 to 2.8, and the transient gain at the end of the phase is higher (3.9 to 5.3), because the outputs first slew down from V_XX with the loads nearly off and the pair's current integrates on the core nodes. The tail M11 (forty 1u/0.5u fingers, a mirror of the bias replica) keeps its gate at vtail, and M12 below it switches the tail on while reset_b is high and cuts it once the outputs differ. Each output is sensed by a scaled copy of a load (M13, a sixth of M7) against two tail units (M14), which trips a few tens of mV above the regeneration common mode at every corner, and a NAND with amplify_b holds both outputs high until regeneration starts.
+
+We will use this design at the three corners as follows (schematic, 3 fF of estimated wire on each core and load gate node):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision_time_ns | 1.96 | 2.46 | 2.41 |
+| amp_gain | 5.17 | 5.28 | 3.92 |
+| low_frequency_gain | 2.75 | 2.82 | 2.63 |
+| vn_mv_rms (fitted to the phase) | 0.34 | 0.30 | 0.39 |
+| static_vn_mv_rms | 0.32 | 0.29 | 0.37 |
+| amp_pole_mhz | -658 | -607 | -717 |
+| latch_pole_mhz | 504 | 460 | 531 |
+| latch_margin_mv | 613 | 547 | 689 |
+| vtail_droop_pct | 0.38 | 0.21 | 0.66 |
+| comparator_power_uw | 34.3 | 21.2 | 59.1 |
+
+Run: `signoff sim signoff/sar_adc.toml comparator_decision comparator_noise comparator_poles phase_gen_timing bias_levels --corner tt,ss_cold,ff_hot -j 3 --out /work/runs/comparator/final_blocks`. comparator_offset gave an offset sigma of 1.44 mV at tt over 30 samples, every sample measured (`signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30 -j 3 --out /work/runs/comparator/offset_final`).
+
+comparator_decision and offset_sensitivity write their own decks, and make threshold-step runs adc_codes through measure/comparator_threshold_step.py. All three find the devices by their nets through measure/comparator_devices.py, in whichever netlist is simulated, and step or sum every finger of a device together. The extracted netlist must therefore keep the net names core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the layout labels them.
 
 Unless a note names a bench, the runs below were scratch copies of the comparator_decision testbench (same stimulus, bias, phase_gen and sr_latch, with the comparator sizes changed one at a time).
 
@@ -12,6 +33,8 @@ Fix: C5 and C6 (8.5 um x 8.5 um cap_cmim, about 110 fF) bridge the cross-couplin
 
 Run: scratch decision testbench, ss_cold, 1 mV input: 4.04 ns without C5/C6, 3.04 ns with them.
 
+C5 and C6 were removed in the second round, once the lower common mode let the NMOS halves conduct (see "Regeneration slow with low-gm/ID loads").
+
 ## Decision waited for the losing output to reach the latch threshold
 
 Cause: the common mode during regeneration (0.69 to 0.75 V at tt) sat above the NAND threshold of the latch (0.61 V at tt). Once regenerated, the losing side discharges with only half the tail current, and the latch flipped 0.8 ns after the winning side had reached vdd.
@@ -19,6 +42,8 @@ Cause: the common mode during regeneration (0.69 to 0.75 V at tt) sat above the 
 Fix: each output is buffered by a skewed inverter (M13 to M16) that trips just under the regeneration common mode, followed by a NAND with reset_b that holds the output high in reset. The outputs now swing rail to rail, which also settles the latch margin.
 
 Run: scratch decision testbench, tt: 3.80 ns before, 3.03 ns after. comparator_decision now gives latch_margin_mv of 612 (tt), 546 (ss_cold) and 689 (ff_hot).
+
+The skewed inverters were replaced by the replica sense in the second round (see "Skewed inverters far above the new common mode").
 
 ## A reset bleed slowed ss_cold
 
@@ -51,6 +76,8 @@ Cause: with 3 um NMOS halves, the diode connection at ss_cold is weaker than the
 Fix: the NMOS halves of M3/M4 are 10 um.
 
 Run: comparator_poles, ss_cold: amp_pole_mhz = +366.6 before, -83.9 after. comparator_decision at ss_cold went from 2.65 to 2.79 ns.
+
+Without C5 and C6 the NMOS halves are back at 2 um.
 
 ## Coarse trip read while kickback moved the top plates
 
@@ -99,3 +126,85 @@ Cause: the first offset_sensitivity runs put 0.45 mV of offset sigma on M13 and 
 Fix: the buffers were kept at 1.5u/0.13u and 0.3u/1u.
 
 Run: comparator_decision and comparator_offset (30 samples), tt.
+
+These buffers were replaced in the second round.
+
+## Amplifier phase without gain
+
+Cause: the loads (24u/0.25u) ran at the same gm/ID as the input pair (20u/1u), so the amplifier phase gained 0.92, 0.97 and 0.84 (tt, ss_cold, ff_hot). M7's threshold sensitivity was -0.93, and the loads gave 1.19 mV of the 1.77 mV predicted offset sigma.
+
+Fix: the gain is the ratio of the pair's gm/ID to the loads', so the loads are now 6u/0.35u against a 48u/0.42u pair of the same area as before. Longer loads (8u/0.5u) gained 3.0 to 3.1 at DC and 3.6 to 4.9 at the end of the phase, but regenerated at 306 to 337 MHz only. comparator_noise now prints amp_gain, the differential output built between reset_b rising and amplify falling over the differential input, from a clocked copy of the bench circuit with +-0.25 mV on each plate. Pairs of cycles of opposite sign are differenced, so a common offset cancels.
+
+Run: comparator_noise, amp_gain 5.17 (tt), 5.28 (ss_cold), 3.92 (ff_hot). offset_sensitivity at tt: m7_vth_sensitivity -0.24, loads 0.52 mV of 1.41 mV (run /work/runs/comparator/sensitivity_cand2, which still had C5 and C6).
+
+## Noise estimate blind to the phase length
+
+Cause: comparator_noise integrated the static .noise of the held amplifier phase, which assumes a phase of many time constants. At ss_cold the first cut's phase (0.97 ns) was half its time constant (2.1 ns).
+
+Fix: the bench scales the static figure by the square root of (1 - e^(-2T/tau)) / (1 - e^(-T/tau))^2, with tau from a fit of the held circuit's AC response and T measured from reset_b to amplify in the clocked circuit of the same run. The static figure is printed beside it as static_vn_mv_rms. The first cut gave vn_mv_rms = 0.75, 2.73 and 0.87 mV this way (factor 4.4 at ss_cold).
+
+Run: comparator_noise on the first cut, /work/runs/comparator/noise_method. The present design gives phase_noise_factor 1.06 to 1.11.
+
+## Regeneration slow with low-gm/ID loads
+
+Cause: in the regeneration phase the loads alone give the positive feedback, and at low gm/ID they give little of it for the capacitance of the core nodes. With 8u/0.5u loads and a 64u/0.32u pair the regeneration pole was 306 to 337 MHz and ss_cold decided in 4.1 ns. C5 and C6 (110 fF) also loaded the amplifier phase differentially (amp pole -84 MHz at ss_cold).
+
+Fix: C5 and C6 were removed, the pair narrowed to 48u/0.42u (less drain capacitance) and the loads shortened to 0.35 um. Wider switches added more capacitance than they took resistance away (4u TG halves made ss_cold 0.35 ns slower), so M3/M4 are 2u and M5/M6 4u.
+
+Run: comparator_poles, latch_pole_mhz 460 (ss_cold) to 531 (ff_hot).
+
+## Skewed inverters far above the new common mode
+
+Cause: the loads' larger overdrive brought the regeneration common mode down to 0.38 to 0.61 V. The skewed inverters (1.5u PMOS, 0.3u/1u NMOS) then read both sides as low, and the winning side had to climb about 0.3 V before its inverter tripped.
+
+Fix: each sense node compares a scaled copy of a load (M13, gate on the core node) with two units of the tail mirror (M14, gate on tail_gate). Both follow the corner, so the trip stays a few tens of mV above the common mode. A plain inverter (1u PMOS, 0.5u NMOS) trips 0.13 to 0.17 V above it and gave 3.16 ns at ss_cold.
+
+Run: comparator_decision, ss_cold: 3.86 ns with the skewed inverters, 2.82 ns with the first sizes of the replica sense.
+
+## The previous decision reached the next amplifier phase
+
+Cause: with the sink on tail_gate, the losing side's sense node stayed high through reset, and pulling it down as the next phase began kicked its core node through M13. The clocked circuit of comparator_noise showed about 5 mV at the cores with the sign of the previous decision, and amp_gain came out at -10 at ss_cold.
+
+Fix: M17/M18 hold the sense nodes low while amplify is high, and the NANDs take amplify_b in place of reset_b.
+
+Run: comparator_noise, ss_cold: amp_gain -10.3 before, 5.2 after.
+
+## Outputs drifting after the tail cut
+
+Cause: once the tail was cut the losing core drifted up, its sense node was pulled down by the still-running sink, and both outputs went high, which turned the tail on again. One variant gave latch_margin_mv = -114 at tt.
+
+Fix: M19/M20 cut the sinks with the tail, so the sense nodes hold their state until reset.
+
+Run: comparator_decision: latch_margin_mv 613, 547 and 689.
+
+## vtail sagged over the cycles
+
+Cause: phase_gen pulled tail_gate to vss in every reset, so every cycle took the charge of the tail gate from vtail. Firing every cycle, vtail fell from 408 to 380 mV over ten cycles at tt. We take this to be why one comparator_offset sample was metastable near -0.9 mV in its first evaluations and tripped at +0.8 mV later on the ramp, which failed it with "the decision changed while the input held still".
+
+Fix: tail_gate now stays at vtail, M11 sits on top of M12, and M12 switches the tail (tail_enable = reset_b and not outp xor outn). The charge that M11's source node takes on each cycle returns in reset.
+
+Run: comparator_offset, 30 samples at tt, /work/runs/comparator/offset_cand1 (one sample failed) and /work/runs/comparator/offset_cand2 (30 of 30). phase_gen_timing: vtail_sag_pct 0.015 at tt.
+
+## A bleed on the tail node cost the gain
+
+Cause: a small NMOS from the tail node to vss while amplify is high was meant to hold the tail and core nodes near their operating levels in reset. It also removed most of the slew at the start of the phase, which is where most of the gain is built.
+
+Fix: not used.
+
+Run: comparator_noise, tt: amp_gain 1.81 with the bleed (0.15u/2u), 3.86 without.
+
+## Half a tail still met the decision time
+
+Cause: with the faster regeneration the decision time hardly depends on the tail current at ff_hot. With 20 of the 40 tail fingers, comparator_decision gave 3.07 ns (tt), 3.67 ns (ss_cold) and 2.75 ns (ff_hot) on the design before C5 and C6 were removed, so the fault half_tail would not have failed at ff_hot.
+
+Fix: the planted fault now draws M11 with 10 fingers. That gave 3.93 ns at ff_hot.
+
+Run: comparator_decision at each corner with the patched schematic, /work/runs/comparator/fault_half_*, fault_q_ff and fault_final.
+
+## Power over its budget
+
+Cause: the tail (about 140 uA at tt) flows until the decision, and the two sinks draw about 7 uA each during regeneration. comparator_power_uw is 34.3 at tt against the 25 uW of the power budget (the first cut drew 27.4).
+
+Fix: none yet.
+
+Run: comparator_decision, /work/runs/comparator/final_blocks.
