@@ -1,14 +1,11 @@
 comparator_noise: input-referred noise of the amplifier phase, fitted to the phase's length
 
-* ngspice has no periodic noise analysis and its devices are silent in transient. We take
-* the static .noise of the comparator held in the amplifier phase, integrated from 1 MHz (a
-* slower drift acts as offset) and referred to the input by its low-frequency gain. That figure
-* assumes a phase of many time constants. For one pole tau the input-referred variance after a
-* phase of length T from a reset start is (1 - e^(-2T/tau)) / (1 - e^(-T/tau))^2 times larger, so
-* measure/comparator_noise.py scales it by the root of that, with tau from a fit of the held
-* circuit's AC response and T from reset_b rising to amplify falling in the clocked circuit.
-* Not counted: noise of the regeneration phase, of the slew at the start of the phase, and the
-* operating point moving while the loads turn on.
+* ngspice has no periodic noise analysis, so we take the static .noise of the comparator held in
+* the amplifier phase, integrated from 1 MHz (slower drift acts as offset) and referred to the input
+* by its low-frequency gain. measure/comparator_noise.py scales it by sqrt((1 - e^(-2T/tau)) /
+* (1 - e^(-T/tau))^2), the one-pole excess of a phase of length T started from reset, with tau fitted
+* to the held circuit's AC response and T measured in the clocked circuit. Not counted: the
+* regeneration phase, the slew at the start of the phase and the operating point moving meanwhile.
 
 .param period=14.2857n
 .param start=1n
