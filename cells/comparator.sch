@@ -169,14 +169,22 @@ C {lab_pin.sym} 2020 620 0 1 {name=p118 lab=vss}
 C {lab_pin.sym} 2020 650 0 1 {name=p119 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 620 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 590 0 1 {name=p120 lab=sink_p}
-C {lab_pin.sym} 2180 620 0 0 {name=p121 lab=tail_enable}
+C {lab_pin.sym} 2180 620 0 0 {name=p121 lab=sink_p_on}
 C {lab_pin.sym} 2220 620 0 1 {name=p122 lab=vss}
 C {lab_pin.sym} 2220 650 0 1 {name=p123 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 620 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 590 0 1 {name=p124 lab=sink_n}
-C {lab_pin.sym} 2380 620 0 0 {name=p125 lab=tail_enable}
+C {lab_pin.sym} 2380 620 0 0 {name=p125 lab=sink_n_on}
 C {lab_pin.sym} 2420 620 0 1 {name=p126 lab=vss}
 C {lab_pin.sym} 2420 650 0 1 {name=p127 lab=vss}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 2300 800 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 780 0 0 {name=p135 lab=outp}
+C {lab_pin.sym} 2240 820 0 0 {name=p136 lab=outn}
+C {lab_pin.sym} 2360 800 0 1 {name=p137 lab=sink_p_on}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 2600 800 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2540 780 0 0 {name=p138 lab=outn}
+C {lab_pin.sym} 2540 820 0 0 {name=p139 lab=outp}
+C {lab_pin.sym} 2660 800 0 1 {name=p140 lab=sink_n_on}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 420 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1440 400 0 0 {name=p101 lab=sense_n}
 C {lab_pin.sym} 1440 440 0 0 {name=p102 lab=amplify_b}
@@ -185,9 +193,11 @@ T {M13 is a sixth of M7 and M14 is two tail units, so the
 sense node trips a few tens of mV above the common
 mode at every corner and sees the winning side rise. M17 holds
 it low through reset and the amplifier phase, so the
-last decision does not reach the next one, and M19 cuts
-the sink with the tail. The NANDs hold both outputs
-high until amplify falls.} 1620 260 0 0 0.2 0.2 {}
+last decision does not reach the next one. M19 cuts
+the sink of the side that has lost, so its sense node
+holds and draws nothing, while the winning side's sink
+stays on until its output is fully high. The NANDs hold
+both outputs high until amplify falls.} 1620 260 0 0 0.2 0.2 {}
 T {estimated wire load} -40 660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 740 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 0 710 0 1 {name=p104 lab=core_p}

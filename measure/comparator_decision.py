@@ -2,7 +2,6 @@
 """Decision time, latch margin, vtail droop and load current of the comparator_decision bench."""
 
 import os
-import re
 import subprocess
 import sys
 
@@ -188,7 +187,7 @@ def simulate(folder):
     done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ngspice.log")) as handle:
         log = handle.read()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|failed!", log):
+    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
         raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
 
 

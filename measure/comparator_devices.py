@@ -29,6 +29,11 @@ ROLES = {
 }
 
 
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation interrupted|failed!|timestep too small|no such command|"
+                     r"^undefined parameter|unable to open input file|^too (few|many) parameters for subcircuit")
+
+
 class DeviceError(Exception):
     pass
 

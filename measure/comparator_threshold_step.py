@@ -60,7 +60,7 @@ def main():
     done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ngspice.log")) as handle:
         log = handle.read()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|failed!", log):
+    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
         raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
     for line in log.splitlines():
         if FIGURE.match(line):

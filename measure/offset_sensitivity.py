@@ -66,7 +66,7 @@ def simulate(path, text):
     done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=path, capture_output=True, text=True)
     with open(os.path.join(path, "run.log")) as handle:
         log = handle.read()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|failed!", log):
+    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
         raise MeasureError(f"the simulation in {path} failed, see run.log there")
     return log
 

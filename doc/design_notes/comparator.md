@@ -2,9 +2,9 @@
 
 The comparator is the morphing comparator of "A low offset dynamic comparator with morphing amplifier" (Chapter 3, Section 3.2). M1/M2 (48u/0.42u, 20 um2) are the input pair and M7/M8 (6u/0.35u) the loads. M3/M4 close the diode connection while amplify is high and M5/M6 the cross-coupling while it is low. In reset, M9/M10 only equalize the two sides, and the diode-connected loads lift both to just under their threshold, which serves as the reset level V_XX.
 
-The amplifier phase gains because the loads run at about a third of the pair's gm/ID. Its DC gain is 2.6 to 2.8, and the transient gain at the end of the phase is higher (3.9 to 5.3), because the outputs first slew down from V_XX with the loads nearly off and the pair's current integrates on the core nodes. The tail M11 (forty 1u/0.5u fingers, a mirror of the bias replica) keeps its gate at vtail, and M12 below it switches the tail on while reset_b is high and cuts it once the outputs differ. Each output is sensed by a scaled copy of a load (M13, a sixth of M7) against two tail units (M14), which trips a few tens of mV above the regeneration common mode at every corner, and a NAND with amplify_b holds both outputs high until regeneration starts.
+The amplifier phase gains because the loads run at about a third of the pair's gm/ID. Its DC gain is 2.6 to 2.8, and the transient gain at the end of the phase is higher (3.9 to 5.3), because the outputs first slew down from V_XX with the loads nearly off and the pair's current integrates on the core nodes. At ss_cold the phase ends before that slew does: the weaker load carries 3.4 uA when amplify falls (load_current_ua, 22 uA at tt and 50 uA at ff_hot), and the loads take over once the cross-coupled gates have followed the cores. The tail M11 (forty 1u/0.5u fingers, a mirror of the bias replica) keeps its gate at vtail, and M12 below it switches the tail on while reset_b is high and cuts it once the outputs differ. Each output is sensed by a scaled copy of a load (M13, a sixth of M7) against two tail units (M14), which trips a few tens of mV above the regeneration common mode at every corner. A NAND with amplify_b holds both outputs high until regeneration starts, and the losing side's sink is cut once the outputs differ.
 
-We will use this design at the three corners as follows (schematic, 3 fF of estimated wire on each core and load gate node):
+The schematic, with 3 fF of estimated wire on each core and load gate node, gives:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -173,9 +173,17 @@ Run: comparator_noise, ss_cold: amp_gain -10.3 before, 5.2 after.
 
 Cause: once the tail was cut the losing core drifted up, its sense node was pulled down by the still-running sink, and both outputs went high, which turned the tail on again. One variant gave latch_margin_mv = -114 at tt.
 
-Fix: M19/M20 cut the sinks with the tail, so the sense nodes hold their state until reset.
+Fix: M19/M20 cut the sinks with the tail, so the sense nodes hold their state until reset. The next note changed which sink is cut.
 
 Run: comparator_decision: latch_margin_mv 613, 547 and 689.
+
+## Winning sense node frozen by the sink cut
+
+Cause: M19/M20 first took tail_enable, so both sinks stopped as soon as the outputs differed. In one ss_cold sample of make offset-corners, an evaluation near the trip point cut the tail while the winning side's sense node was still at 0.55 V. Its core went on to vdd, but with M13 off and the sink cut nothing pulled the sense node down, outn stayed near 0.5 V and the latch held no decision at the end of the half cycle.
+
+Fix: each sink is now cut only when its own side has lost (x6/x7, nand2b of the two outputs), so the winning side's sink stays on until its output is fully high. The losing side's sense node holds high without drawing current.
+
+Run: make offset-corners, ss_cold sample 7 (build/signoff/offset_corners, copied to /work/runs/comparator/offset_corners_1). comparator_decision afterwards: 2.13 ns (tt), 2.47 ns (ss_cold), 2.04 ns (ff_hot), /work/runs/comparator/sinkfix.
 
 ## vtail sagged over the cycles
 
