@@ -50,7 +50,7 @@ check: test signoff
 
 # longer runs outside CI, whose results are recorded in doc/design_review.rst
 shifted-inputs: setup all
-	signoff sim signoff/sar_adc.toml adc_codes --corner tt --at input_shift=-0.25,0.25 -j 2 \
+	signoff sim signoff/sar_adc.toml adc_codes --corner tt,ss_cold,ff_hot --at input_shift=-0.25,0.25 -j 6 \
 		--out build/signoff/shifted_inputs
 
 threshold-step: setup all

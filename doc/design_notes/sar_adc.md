@@ -2,12 +2,13 @@
 
 ## No operating point for the whole converter
 
-Cause: while rst_n is low, sample is low and the top plates of both arrays and the boost nodes of
-both bootstraps connect to nothing but capacitors, so the DC matrix is singular. ngspice reported
-"Transient op failed, timestep too small" after gmin and source stepping.
+Cause: while rst_n is low the boost nodes of both bootstraps connect to nothing but capacitors,
+and so did the top plates of both arrays until they were held at vcm in reset (see the cdac
+notes). The DC matrix is singular, and ngspice reported "Transient op failed, timestep too small"
+after gmin and source stepping.
 
 Fix: adc_codes sets `rshunt=1e12`, which gives every node 1 pA/V to ground. That is below the
-top-plate leakage of the switches at tt.
+top-plate leakage of the switches at tt. The boost nodes still float in reset, so the option stays.
 
 Run: a scratch copy of adc_codes at tt, 430 ns, before and after. The operating point failed before
 and was found after.
@@ -38,13 +39,77 @@ reltol=1e-4 had reached 550 ns at tt after 8 minutes. Trapezoidal at reltol=1e-3
 889 s at tt, 944 s at ss_cold and 867 s at ff_hot. gear at reltol=1e-3 and 100 ps finished the
 +0.25 LSB inputs at tt in 824 s.
 
-## Code 1002 converts low
+## Code 1002 converted low
 
-Cause: not found yet. The input at code 1002 (vinp 0.977 V, vinn 0.023 V) comes out as 1000 at
-tt and 1001 at ss_cold and ff_hot, always through the decision of bit 1, whose residue is +0.5 LSB. The
-seven other codes are exact at every corner, and also with the inputs moved by 0.25 LSB either
-way, so the thresholds near the top of the range sit about 1 LSB high.
+Cause: at the end of sampling the down drivers turned on about 100 ps before the up drivers, so the
+P top plate dipped to -0.41 V and its top-plate switch conducted with its gate at 0 V. The residue
+was already 1.9 LSB wrong at the first evaluation, and the input at code 1002 came out as 1000 at
+tt and 1001 at ss_cold and ff_hot.
 
-Fix: none yet. codes_typical is met at its limit (2 LSB).
+Fix: the downs now follow the ups (see the cdac notes), and the project row msb_trial_charge holds
+the charge drawn from vcm before the first evaluation to 0.1 LSB.
 
-Run: adc_codes at tt, ss_cold and ff_hot in CI, and `make shifted-inputs` at tt.
+Run: adc_codes at tt on the repaired cdac converts all eight codes exactly, also with the inputs
+moved by +0.25 LSB (/work/runs/lead/probe_N_ci).
+
+## Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block at five corners outside the locked set:
+ss at 1.08 V and 105 C (ss_hot_low), ff at 1.08 V and 105 C (ff_hot_low), ff at 1.32 V and -40 C
+(ff_cold_high), and the slow and fast corners with the opposite passives (ss_cold_bcs, ff_hot_wcs).
+The corners live in corners/crossings.toml, which includes signoff/sar_adc.toml, so CI does not
+run them. The schematic, with the comparator's estimated wire loads, gives:
+
+| Row | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| decision_time (ns, at most 3) | 4.26 | 2.95 | 1.61 | 2.56 | 1.93 |
+| latch_margin (mV) | 550 | 565 | 681 | 547 | 689 |
+| vtail_droop (%) | 0.35 | 0.65 | 0.42 | 0.26 | 0.53 |
+| vtail_v (V) | 0.411 | 0.334 | 0.387 | 0.481 | 0.318 |
+| vcm_level (V) | 0.5001 | 0.5000 | 0.5000 | 0.5000 | 0.5003 |
+| reset_while_sampling (mV) | 0.18 | 0.26 | 0.35 | 0.16 | 0.33 |
+| latch_delay (ns) | 0.209 | 0.150 | 0.103 | 0.204 | 0.114 |
+| latch_hold (mV) | 0.14 | 0.10 | 0.05 | 0.09 | 0.08 |
+| tracking_error (LSB) | 0.0016 | 0.0054 | 0.0060 | 0.031 | 0.0022 |
+| end_of_sampling (ns) | 1.47 | 1.01 | 0.64 | 1.35 | 0.75 |
+| sampling_order (ns) | 0.164 | 0.101 | 0.068 | 0.132 | 0.075 |
+| msb_settling (LSB) | 0.0034 | 0.048 | 0.0069 | 0.0021 | 0.046 |
+| top_plate_leakage (LSB) | 0.0013 | 0.065 | 0.0009 | 0.0013 | 0.072 |
+| msb_trial_charge (LSB) | 0.0008 | 0.035 | 0.0002 | 0.0004 | 0.035 |
+| bootstrap_soa (lines) | 0 | 0 | 2 | 0 | 0 |
+| well_forward_bias (mV) | 223 | 255 | 259 | 215 | 251 |
+
+Run: /work/runs/lead/crossings, the same runs as `make crossings` three at a time. Every bench
+took under 5 minutes (cdac_tracking 207 to 292 s, the others under 72 s). Two rows miss, and both
+stay listed in signoff/pending.
+
+### Decision time at ss_hot_low
+
+Cause: at 105 C and 1.08 V the slow PMOS loads need most of the supply to carry the tail current,
+so the core nodes fall to 0.30 V by the end of the amplifier phase while the tail node sits at
+0.16 V. The input pair is then in triode and the amplifier phase ends with almost no gain. When
+the cross-coupling closes, the load gates (0.44 V, still lagging the cores through the diode
+switches) share their charge with the opposite cores, and the differential left at the start of
+regeneration is near zero. Regeneration at a common mode of 0.38 V then takes until 4.3 ns.
+
+Fix: none yet. Forcing vtail below its bias value in a scratch copy of comparator_decision at
+ss_hot_low gave 3.74 ns at 0.39 V, 3.45 ns at 0.37 V and 3.35 ns at 0.35 V, against 4.14 ns at
+the bias value of 0.41 V (read from reset_b to the comparator outputs, not the latch), so the tail
+current alone does not recover it. The amplifier phase would have to end before the common mode falls (0.8 ns instead of
+1.1 ns at this corner), which costs gain at ss_cold, or the loads must be stronger, which costs gain
+everywhere.
+
+Run: /work/runs/lead/hot_probe (scratch decks run_0.39.sp to run_0.35.sp).
+
+### Safe-operating-area lines at ff_cold_high
+
+Cause: bootstrap_soa drives all ten bits of the array from one flip-flop, so the top plate swings by
+the whole reference at once and reaches -0.38 V at 1.32 V and -40 C. The PMOS of the top-plate hold
+switch then sees 1.70 V drain to source and drain to bulk, and the kit's check prints two lines.
+In the converter the top plate stays between 0 and vref (cdac_tracking's top_min_v is 21 to 35 mV
+at the three corners), but the bench's stimulus is harsher than the converter and we have not run
+a bench that shows the hold switch inside its rating at this corner.
+
+Fix: none yet.
+
+Run: /work/runs/lead/crossings/bootstrap_soa.ff_cold_high.
