@@ -57,9 +57,9 @@ threshold-step: setup all
 	signoff sim signoff/sar_adc.toml threshold_step --corner tt --at m1_threshold_shift=0.002 \
 		--out build/signoff/threshold_step
 
-# the offset row's 30 mismatch samples at the two extreme corners, three runs at a time
+# the offset row's 30 mismatch samples at the two extreme corners, two runs at a time
 offset-corners: setup all
-	signoff sim signoff/sar_adc.toml comparator_offset --corner ss_cold,ff_hot --samples 30 -j 3 \
+	signoff sim signoff/sar_adc.toml comparator_offset --corner ss_cold,ff_hot --samples 30 -j 2 \
 		--out build/signoff/offset_corners
 
 # shortest bench of each block at the crossings of the ranges, four runs at a time
