@@ -2,26 +2,47 @@
 
 The comparator is the morphing comparator of "A low offset dynamic comparator with morphing amplifier" (Chapter 3, Section 3.2). M1/M2 (48u/0.42u, 20 um2) are the input pair and M7/M8 (6u/0.35u) the loads. M3/M4 close the diode connection while amplify is high and M5/M6 the cross-coupling while it is low. In reset, M9/M10 only equalize the two sides, and the diode-connected loads lift both to just under their threshold, which serves as the reset level V_XX.
 
-The amplifier phase gains because the loads run at about a third of the pair's gm/ID. Its DC gain is 2.6 to 2.8, and the transient gain at the end of the phase is higher (3.9 to 5.3), because the outputs first slew down from V_XX with the loads nearly off and the pair's current integrates on the core nodes. At ss_cold the phase ends before that slew does: the weaker load carries 3.4 uA when amplify falls (load_current_ua, 22 uA at tt and 50 uA at ff_hot), and the loads take over once the cross-coupled gates have followed the cores. The tail M11 (forty 1u/0.5u fingers, a mirror of the bias replica) keeps its gate at vtail, and M12 below it switches the tail on while reset_b is high and cuts it once the outputs differ. Each output is sensed by a scaled copy of a load (M13, a sixth of M7) against two tail units (M14), which trips a few tens of mV above the regeneration common mode at every corner. A NAND with amplify_b holds both outputs high until regeneration starts, and the losing side's sink is cut once the outputs differ.
+The amplifier phase gains because the loads run at about a third of the pair's gm/ID. Its DC gain is 2.6 to 2.8, and the transient gain at the end of the phase is higher (3.7 to 6.2), because the outputs first slew down from V_XX with the loads nearly off and the pair's current integrates on the core nodes. At ss_cold the phase ends before that slew does: the weaker load carries 4.1 uA when amplify falls (load_current_ua, 28.6 uA at tt and 55.3 uA at ff_hot), and the loads take over once the cross-coupled gates have followed the cores. The tail M11 (forty 1u/0.5u fingers, a mirror of the bias replica) keeps its gate at vtail, and M12 below it switches the tail on while reset_b is high and cuts it once the outputs differ. Each output is sensed by a scaled copy of a load (M13, a sixth of M7) against two tail units (M14), which trips a few tens of mV above the regeneration common mode at every corner. A NAND with amplify_b holds both outputs high until regeneration starts, and the losing side's sink is cut once the outputs differ.
 
-The schematic, with 3 fF of estimated wire on each core and load gate node, gives:
+## Results
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| decision_time_ns | 1.96 | 2.46 | 2.41 |
-| amp_gain | 5.17 | 5.28 | 3.92 |
-| low_frequency_gain | 2.75 | 2.82 | 2.63 |
-| vn_mv_rms (fitted to the phase) | 0.34 | 0.30 | 0.39 |
-| static_vn_mv_rms | 0.32 | 0.29 | 0.37 |
-| amp_pole_mhz | -658 | -607 | -717 |
-| latch_pole_mhz | 504 | 460 | 531 |
-| latch_margin_mv | 613 | 547 | 689 |
-| vtail_droop_pct | 0.38 | 0.21 | 0.66 |
-| comparator_power_uw | 34.3 | 21.2 | 59.1 |
+The schematic, with 3 fF of estimated wire on each core and load gate node, gives the figures below. They were all run after the sink fix (x6/x7), on the netlist of commit e89aaf0.
 
-Run: `signoff sim signoff/sar_adc.toml comparator_decision comparator_noise comparator_poles phase_gen_timing bias_levels --corner tt,ss_cold,ff_hot -j 3 --out /work/runs/comparator/final_blocks`. comparator_offset gave an offset sigma of 1.44 mV at tt over 30 samples, every sample measured (`signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30 -j 3 --out /work/runs/comparator/offset_final`).
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| decision_time_ns | 2.13 | 2.47 | 2.04 | final_sinkfix |
+| amp_gain | 4.93 | 6.22 | 3.74 | final_sinkfix |
+| low_frequency_gain | 2.75 | 2.82 | 2.63 | final_sinkfix |
+| vn_mv_rms (fitted to the phase) | 0.34 | 0.30 | 0.39 | final_sinkfix |
+| static_vn_mv_rms | 0.32 | 0.29 | 0.37 | final_sinkfix |
+| phase_noise_factor | 1.10 | 1.06 | 1.11 | final_sinkfix |
+| amp_pole_mhz | -658 | -607 | -717 | final_sinkfix |
+| latch_pole_mhz | 504 | 460 | 531 | final_sinkfix |
+| latch_margin_mv | 613 | 547 | 689 | final_sinkfix |
+| vtail_droop_pct | 0.38 | 0.21 | 0.67 | final_sinkfix |
+| load_current_ua | 28.6 | 4.1 | 55.3 | final_sinkfix |
+| comparator_power_uw | 31.9 | 21.4 | 49.8 | final_sinkfix |
+| offset sigma, 30 samples (mV) | 1.56 | 1.47 | 1.39 | offset_tt, offset_corners |
+| offset sigma predicted from 1% steps (mV) | 1.54 | not run | not run | sensitivity_tt |
 
-comparator_decision and offset_sensitivity write their own decks, and make threshold-step runs adc_codes through measure/comparator_threshold_step.py. All three find the devices by their nets through measure/comparator_devices.py, in whichever netlist is simulated, and step or sum every finger of a device together. The extracted netlist must therefore keep the net names core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the layout labels them.
+The run folders are under /work/runs/comparator/ and were made by these commands:
+
+| Run | Command |
+|---|---|
+| final_sinkfix | `signoff sim signoff/sar_adc.toml comparator_decision comparator_noise comparator_poles --corner tt,ss_cold,ff_hot -j 2 --out /work/runs/comparator/final_sinkfix` |
+| offset_tt | `signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30 -j 2 --out /work/runs/comparator/offset_tt` |
+| offset_corners | `make offset-corners`, which writes build/signoff/offset_corners, copied there |
+| sensitivity_tt | `signoff sim signoff/sar_adc.toml offset_sensitivity --corner tt --out /work/runs/comparator/sensitivity_tt` |
+
+Every row that these benches feed is met at the three corners (decision_time, amp_gain, noise_budget and the stretch row noise, amplify_pole, regeneration_pole, vtail_droop, latch_margin and offset_sigma). The decision time is 2.47 ns at ss_cold against 3 ns, inside the 2.6 ns we aim at before the layout adds its wiring. amp_gain is at least 3.74 (ff_hot) against 3. The fitted noise is at most 0.39 mV against 0.85 mV (aim 0.6), which also meets the 0.4 mV stretch row, though by only 14 uV at ff_hot. Every one of the 90 offset samples was measured. At tt the offset sigma of 1.56 mV is just inside the 1.6 mV aim, but a 30-sample sigma spreads by about 13%, so the estimate cannot tell the two apart.
+
+offset_sensitivity agrees with the mismatch run at tt (1.54 against 1.56 mV). It puts 1.23 mV on the input pair, 0.61 mV on the loads (m7_vth_sensitivity -0.28) and 0.69 mV on the switches together, of which 0.52 mV is the PMOS halves of the diode switches (M3b/M4b) and 0.41 mV their NMOS halves. The pair and the loads sit on their budgets of 1.2 and 0.6 mV. The switches take more than their 0.3 mV, and they are the first place to look if the offset needs more margin.
+
+comparator_decision and offset_sensitivity write their own decks, and make threshold-step runs adc_codes through measure/comparator_threshold_step.py. All three find the devices by their nets through measure/comparator_devices.py, in whichever netlist is simulated, and step or sum every finger of a device together. The extracted netlist must therefore keep the net names core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the layout labels them. The sensitivity_tt run found every device this way on the schematic and ran all its decks (the nominal run, the 16 steps and the close ramp of each) without an ngspice error. It was not run on an extracted netlist.
+
+## History of the design
+
+Each note keeps the cause, the fix and the run that showed it. Run folders named in notes written before the sink fix were lost in a machine restart and were not remade, so those figures cannot be reopened. Where a note gives a figure of the present design, it names a run that still stands under /work/runs/comparator/.
 
 Unless a note names a bench, the runs below were scratch copies of the comparator_decision testbench (same stimulus, bias, phase_gen and sr_latch, with the comparator sizes changed one at a time).
 
@@ -99,7 +120,7 @@ Run: comparator_poles, tt: no figure before, amp_pole_mhz = -120.6 and latch_pol
 
 Cause: the amplifier phase gains only 0.92 to 0.97, so the loads and the diode switches are hardly divided down. With the 3 um diode switches, .noise at tt put 0.52 mV on each load, 0.53 mV on each PMOS half of the diode switches, 0.39 mV on each input device and 0.31 mV on each NMOS half.
 
-Fix: none yet. The 10 um diode switches brought vn_mv_rms at tt from 1.51 to 0.72.
+Fix: none at the time. The 10 um diode switches brought vn_mv_rms at tt from 1.51 to 0.72. The gain of the amplifier phase later divided the loads and switches down (see "Amplifier phase without gain"), and the present design gives 0.34, 0.30 and 0.39 mV (final_sinkfix).
 
 Run: comparator_noise: 0.72 mV (tt), 1.31 mV (ss_cold) and 0.76 mV (ff_hot), against 0.4 mV.
 
@@ -135,7 +156,7 @@ Cause: the loads (24u/0.25u) ran at the same gm/ID as the input pair (20u/1u), s
 
 Fix: the gain is the ratio of the pair's gm/ID to the loads', so the loads are now 6u/0.35u against a 48u/0.42u pair of the same area as before. Longer loads (8u/0.5u) gained 3.0 to 3.1 at DC and 3.6 to 4.9 at the end of the phase, but regenerated at 306 to 337 MHz only. comparator_noise now prints amp_gain, the differential output built between reset_b rising and amplify falling over the differential input, from a clocked copy of the bench circuit with +-0.25 mV on each plate. Pairs of cycles of opposite sign are differenced, so a common offset cancels.
 
-Run: comparator_noise, amp_gain 5.17 (tt), 5.28 (ss_cold), 3.92 (ff_hot). offset_sensitivity at tt: m7_vth_sensitivity -0.24, loads 0.52 mV of 1.41 mV (run /work/runs/comparator/sensitivity_cand2, which still had C5 and C6).
+Run: comparator_noise, amp_gain 5.17 (tt), 5.28 (ss_cold), 3.92 (ff_hot). offset_sensitivity at tt: m7_vth_sensitivity -0.24, loads 0.52 mV of 1.41 mV (run /work/runs/comparator/sensitivity_cand2, which still had C5 and C6). After the sink fix, amp_gain is 4.93 (tt), 6.22 (ss_cold) and 3.74 (ff_hot) (final_sinkfix), and the loads give 0.61 mV of 1.54 mV with m7_vth_sensitivity -0.28 (sensitivity_tt).
 
 ## Noise estimate blind to the phase length
 
@@ -143,7 +164,7 @@ Cause: comparator_noise integrated the static .noise of the held amplifier phase
 
 Fix: the bench scales the static figure by the square root of (1 - e^(-2T/tau)) / (1 - e^(-T/tau))^2, with tau from a fit of the held circuit's AC response and T measured from reset_b to amplify in the clocked circuit of the same run. The static figure is printed beside it as static_vn_mv_rms. The first cut gave vn_mv_rms = 0.75, 2.73 and 0.87 mV this way (factor 4.4 at ss_cold).
 
-Run: comparator_noise on the first cut, /work/runs/comparator/noise_method. The present design gives phase_noise_factor 1.06 to 1.11.
+Run: comparator_noise on the first cut, /work/runs/comparator/noise_method. The present design gives phase_noise_factor 1.06 to 1.11 (final_sinkfix).
 
 ## Regeneration slow with low-gm/ID loads
 
@@ -183,7 +204,7 @@ Cause: M19/M20 first took tail_enable, so both sinks stopped as soon as the outp
 
 Fix: each sink is now cut only when its own side has lost (x6/x7, nand2b of the two outputs), so the winning side's sink stays on until its output is fully high. The losing side's sense node holds high without drawing current.
 
-Run: make offset-corners, ss_cold sample 7 (build/signoff/offset_corners, copied to /work/runs/comparator/offset_corners_1). comparator_decision afterwards: 2.13 ns (tt), 2.47 ns (ss_cold), 2.04 ns (ff_hot), /work/runs/comparator/sinkfix.
+Run: make offset-corners, ss_cold sample 7 (build/signoff/offset_corners, copied to /work/runs/comparator/offset_corners_1). With the fix, comparator_decision gives 2.13 ns (tt), 2.47 ns (ss_cold) and 2.04 ns (ff_hot) (final_sinkfix), and make offset-corners measured all 30 samples at ss_cold and at ff_hot (offset_corners).
 
 ## vtail sagged over the cycles
 
@@ -207,12 +228,19 @@ Cause: with the faster regeneration the decision time hardly depends on the tail
 
 Fix: the planted fault now draws M11 with 10 fingers. That gave 3.93 ns at ff_hot.
 
-Run: comparator_decision at each corner with the patched schematic, /work/runs/comparator/fault_half_*, fault_q_ff and fault_final.
+Run: comparator_decision at each corner with the patched schematic, /work/runs/comparator/fault_half_*, fault_q_ff and fault_final. After the sink fix the patched schematic gives 4.45 ns (tt), 5.54 ns (ss_cold) and 3.99 ns (ff_hot) (fault_half_tail, comparator_decision on a copy of the branch with tests/faults/half_tail.patch applied).
 
 ## Power over its budget
 
-Cause: the tail (about 140 uA at tt) flows until the decision, and the two sinks draw about 7 uA each during regeneration. comparator_power_uw is 34.3 at tt against the 25 uW of the power budget (the first cut drew 27.4).
+Cause: at tt the comparator draws 379 fC from vdd in each cycle of the bench, 31.9 uW. The tail (141 uA) takes 238 fC of it, flowing for 1.7 ns from reset_b rising until the outputs differ. The two sense branches take 44 fC and the standard cells 97 fC. Much of the cells' share flows while regeneration is still undecided, when both sense nodes and the NAND outputs sit between the rails for about a nanosecond and every gate that reads outp and outn conducts from rail to rail (the cells together drew up to 100 uA). The rest flows at the two clock edges, when the NOR charges M12's gate and the low output returns high. The 25 uW of the power budget would leave the tail only about 160 fC.
 
-Fix: none yet.
+Fix: none. The sink fix brought comparator_power_uw at tt from 34.3 uW (final_blocks) to 31.9 uW (final_sinkfix). We tried two cheap changes and kept neither:
 
-Run: comparator_decision, /work/runs/comparator/final_blocks.
+| Change | Power at tt | Decision time at ss_cold | Run |
+|---|---|---|---|
+| M11 with 30 fingers, M13/M15 at 1.45u to scale the sense with the tail | 29.0 uW | 2.55 ns | power_try1 |
+| as above, with M14/M16 one tail unit | 44.2 uW | 3.73 ns | power_try2 |
+
+A quarter less tail saves 9% of the power and costs 0.08 ns at ss_cold, where the margin is kept for the layout's wiring. The single-unit sinks move the trip far above the common mode. We take it that the winning side must then rise further before its output turns and the tail stays on longer, and every corner misses 3 ns. Even the planted fault, with a quarter of the tail, draws 25.6 uW at tt (fault_half_tail). The tail is sized for ss_cold, where the comparator draws 21.4 uW, and we leave it 6.9 uW over its share at tt. The converter's own row allows 200 uW at tt.
+
+Run: comparator_decision, final_sinkfix, power_try1 and power_try2 (each has a how.txt with its schematic change). The breakdown comes from a scratch copy of the final_sinkfix tt deck with the standard cells on their own supply (power_breakdown_tt).
