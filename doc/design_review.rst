@@ -139,3 +139,118 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
        after each complete conversion.
      - sar_logic resets to sample low with no valid, and adc_codes takes the first conversion
        after reset as its first code (code 21 at tt, exact).
+
+Review of the first cut
+-----------------------
+
+The first cut, as landed, was read again as a design: its netlists, the logs of a clean-clone CI
+run and scratch runs of the top level at tt, ss_cold and ff_hot. Each finding below came with its
+failing case. Unless a row says otherwise, the runs named lie under /work/runs on the design
+machine and are not part of the repository, and the figures are of the schematic with 3 fF of
+estimated wire on each core node of the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The amplifier phase gained 0.92 (tt), 0.97 (ss_cold) and 0.84 (ff_hot), so the loads'
+       offset (M7's threshold sensitivity -0.93) and noise reached the input undivided.
+     - high
+     - Loads at about a third of the pair's gm/ID (M7/M8 6u/0.35u against a 48u/0.42u pair), the
+       tail switched below a forty-finger M11, and the phase long enough for the gain to build.
+     - comparator_noise prints amp_gain from a transient at the end of the amplifier phase: 4.93,
+       6.22 and 3.74 (run comparator/final_sinkfix), held by the project row amp_gain (at least
+       3). offset_sensitivity at tt now gives the loads 0.61 mV of a predicted 1.54 mV
+       (comparator/sensitivity_tt).
+   * - V2
+     - The comparator's noise estimate (0.72, 1.31 and 0.76 mV) was above the 0.85 mV that 56 dB
+       leaves it, and the static .noise figure ignored that the amplifier phase at ss_cold was
+       shorter than its own time constant.
+     - high
+     - comparator_noise scales the static figure by the one-pole variance factor of the phase's
+       measured length and fitted time constant, and prints both. The gain of V1 divides the
+       loads' noise.
+     - vn_mv_rms 0.34, 0.30 and 0.39 mV (phase factors 1.10, 1.06 and 1.11), run
+       comparator/final_sinkfix, held by the project row noise_budget (at most 0.85 mV).
+       tests/test_comparator_noise.py checks the weighting.
+   * - V3
+     - Code 1002 converted as 1000 at tt, because the down drivers turned on about 100 ps before
+       the up drivers and the P top plate dipped to -0.41 V.
+     - high
+     - Every down driver is enabled after the up drivers, and the up drivers of bits 9 to 5 are
+       four times stronger than the downs (see the cdac notes).
+     - cdac_tracking prints the charge drawn from vcm before the first evaluation (project row
+       msb_trial_charge, at most 0.1 LSB) and checks in sampling_order that every down follows
+       the ups. adc_codes converts all eight codes exactly at tt, also with the inputs moved by
+       0.25 LSB either way (lead/shifted_schematic). With the old driver order a scratch run gave
+       0.52 LSB and a top plate at -0.356 V.
+   * - V4
+     - The top plates floated in reset, and the first sample pulled vcm to 0.45, 0.37 and 0.61 V
+       for the first conversions.
+     - medium
+     - Hold switches tie both top plates to vcm while rst_n is low (cdac port rst_n).
+     - frontend_reset prints vcm at the first evaluation after reset against its operating
+       point, project row first_vcm (at most 10 mV). Without the hold switches the same bench
+       found no operating point at tt and gave 122 mV at ss_cold and 13.7 mV at ff_hot.
+   * - V5
+     - adc_codes stopped with timestep too small for inputs moved by +0.25 LSB (trapezoidal, tt).
+     - medium
+     - The circuit, not the deck. On the first cut every stop fell 1.7 to 2.2 ns after a rising
+       clock edge, and no solver setting of fourteen tried completed the case except gear at
+       reltol=1e-3 with trtol=2 or a 10 ps step (see the sar_adc notes). With the V3 and V4
+       repairs and the old comparator, CI's trapezoidal setting completes it (lead/isolate_oldcomp,
+       1208 s), so the breakdown came from the top plate dipping below ground, not from the
+       comparator.
+     - ``make shifted-inputs`` at tt, ss_cold and ff_hot, inputs moved by -0.25 and +0.25 LSB:
+       every code exact in all six runs (lead/shifted_schematic).
+   * - V6
+     - Offset sigma 1.89 mV from 30 samples against 2 mV, and 2.79 ns at ss_cold before drawing.
+     - medium
+     - The resized comparator of V1.
+     - comparator_offset, 30 samples: 1.56 mV at tt (comparator/offset_tt), 1.47 mV at ss_cold
+       and 1.39 mV at ff_hot (``make offset-corners``, comparator/offset_corners). Decision time
+       2.13, 2.47 and 2.04 ns on the schematic (comparator/final_sinkfix).
+   * - V7
+     - bias_levels and sr_latch_function ran under no row.
+     - low
+     - Project rows vcm_level, vtail_level, latch_delay, latch_hold and latch_both_low.
+     - signoff run at the three corners, and at the five crossings (lead/crossings).
+   * - V8
+     - R5's threshold step resolved the code shift to 0.5 LSB only.
+     - low
+     - ``make threshold-step`` steps M1's threshold by 2 mV with the inputs moved by 0.40 and
+       0.75 LSB, which brackets the predicted shift within 0.25 LSB.
+     - See R5.
+   * - V9
+     - Benches that find comparator devices by name stop on the extracted netlist.
+     - high
+     - measure/comparator_devices.py finds every device by its nets in the netlist being
+       simulated and steps or sums every finger together. The layout labels the nets it needs.
+     - comparator_decision, offset_sensitivity and the threshold step run on the extracted
+       comparator (see the layout row of this table's last run).
+   * - V10
+     - half_tail patched the schematic only.
+     - high
+     - The patch plants ten fingers for M11 in the schematic and in the layout script alike, with
+       ``make netlists layout`` as its build.
+     - signoff's faults check. On the schematic the fault gives 4.45, 5.54 and 3.99 ns
+       (comparator/fault_half_tail).
+   * - V11
+     - CI took 1476 s with adc_codes at 13 to 15 minutes a corner.
+     - medium
+     - None that reaches the plan's 5 minutes. Solver options leave the per-point device load,
+       which takes about 85% of the run, as it is (attempts and seconds in the sar_adc notes).
+     - The seconds of each check of the last CI run are below under R10.
+   * - V12
+     - The crossings with opposite passives need corners outside the locked set.
+     - low
+     - corners/crossings.toml includes signoff/sar_adc.toml and adds five crossing corners,
+       run by ``make crossings``.
+     - lead/crossings: every row met except decision_time at ss_hot_low (4.26 ns) and two
+       safe-operating-area lines at ff_cold_high, both listed in signoff/pending (sar_adc notes).

@@ -18,26 +18,52 @@ and was found after.
 Cause: about 1,750 PSP transistors, of which 1,340 are the synthesised logic, evaluated at every
 timepoint. With the configuration's reltol=1e-4 and gear integration, 80% of the timepoints fall
 within 2.5 ns of a clock edge (median step 20 ps), and adc_codes at tt had not finished after
-20 minutes.
-
-With reltol=1e-3 the run stops with "timestep too small" 2 to 3 ns after a rising edge at tt. The
-device named is the isolbox diode of the P bootstrap, but that diode is idle and reverse biased by
-vdd. Newton breaks down when the comparator's decision drives the logic and nodes move by 0.8 to
-1 V within one 160 to 220 ps step, and the isolbox junctions are merely the first devices that
-flag the large trial swing of vdd. Replacing every isolbox by a capacitor in a scratch copy moved
-the stop to 224 ns and named vdd instead.
+20 minutes. Profiling with `rusage` put about 85% of the run in the device load, so the time goes
+with the number of timepoints and solver options can only trade points for robustness.
 
 Fix: adc_codes runs with trapezoidal integration at reltol=1e-3 and a maximum step of 100 ps
-(`tran 1n 1632n 0 100p`). The bounded step keeps every decision edge resolved, and the looser
-reltol more than pays for it. The setting is still fragile. Trapezoidal with the inputs moved by
-+0.25 LSB stopped at 537 ns at tt, and gear with the same step ran that case but stopped at 909 ns
-at ff_hot with the centred inputs. Trapezoidal completes the centred inputs at all three corners,
-which is what CI runs, and the fragility stays listed in signoff/pending.
+(`tran 1n 1632n 0 100p`). It takes 15 to 20 minutes a corner on one thread, against the plan's 5.
 
-Run: adc_codes at tt, ss_cold and ff_hot, single thread each, on a loaded machine. gear at
-reltol=1e-4 had reached 550 ns at tt after 8 minutes. Trapezoidal at reltol=1e-3 and 100 ps took
-889 s at tt, 944 s at ss_cold and 867 s at ff_hot. gear at reltol=1e-3 and 100 ps finished the
-+0.25 LSB inputs at tt in 824 s.
+Run: adc_codes at tt, ss_cold and ff_hot in CI. The seconds of the last CI run are in the design
+review (R10).
+
+## Timestep too small with shifted inputs
+
+Cause: on the first cut, adc_codes with every input moved by +0.25 LSB stopped with "timestep too
+small" at tt. Every stop fell 1.7 to 2.2 ns after a rising clock edge, while the comparator
+regenerated, with the time step at 1.25e-21 s, and the device named was only where Newton's check
+last failed (an isolbox diode, or vdd once the isolboxes were replaced by capacitors). We tried
+solver settings on the first 650 ns of that case at tt:
+
+| Setting | Result |
+|---|---|
+| trap, reltol=1e-3, 100 ps step (CI) | stops at 537.5 ns, 269 s |
+| same with itl4=100 | stops at 537.5 ns |
+| trap, reltol=1e-3, no forced step | stops at 523.5 ns, 170 s |
+| same with KLU | stops at 195.0 ns |
+| same with vntol=1e-5, abstol=1e-10 | stops at 395.0 ns |
+| same with vntol=1e-4, abstol=1e-9 | stops at 523.3 ns |
+| same with gmin=1e-10 | stops at 223.5 ns |
+| same with rshunt=1e9 | stops at 166.5 ns |
+| same with xmu=0.3 | stops at 194.7 ns |
+| same with 100 pF on vdd | stops at 425.5 ns |
+| same without the bootstrap isolboxes | stops at 523.6 ns |
+| same without any isolbox | stops at 166.5 ns |
+| trap, reltol=1e-3, trtol=2 | stops at 623.9 ns |
+| gear maxord=2, reltol=1e-3 | stops at 166.0 ns |
+| gear, reltol=1e-4, no forced step | completes, 535 s |
+| gear, reltol=1e-3, trtol=2, no forced step | completes, 372 s; whole run 1163 s |
+
+Fix: the repairs of the cdac. With the downs after the ups and the top plates held at vcm in
+reset, CI's setting completes the case, also with the old comparator, so the breakdown came from
+the top plate dipping below ground at the end of sampling rather than from the deck.
+
+Run: scratch copies of adc_codes on the first cut, one thread each on a loaded machine (their run
+folders were lost with a restart of the machine; the figures were recorded as each run ended).
+On the repaired circuits: CI's setting 1139 s and gear at reltol=1e-3 with trtol=2 1315 s
+(/work/runs/lead/probe_N_ci and probe_N_t2), the repaired cdac with the old comparator 1208 s
+(/work/runs/lead/isolate_oldcomp), all with every code exact. `make shifted-inputs` at the three
+corners (/work/runs/lead/shifted_schematic) converts every code exactly.
 
 ## Code 1002 converted low
 
