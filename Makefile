@@ -9,9 +9,9 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic test signoff check shifted-inputs threshold-step crossings clean
+.PHONY: all setup netlists logic layout picture test signoff check shifted-inputs threshold-step crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,16 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@ || { echo "no netlist written for $*"; exit 1; }
+
+# drawn cells, with the kit's PCells and standard cells
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r $< -rd output=$@
+
+picture: build/gds/comparator.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/comparator_layout.png
 
 cells/cdac.sch: cells/cdac_sch.py
 	$(PYTHON) cells/cdac_sch.py

@@ -1,0 +1,555 @@
+# Comparator core of cells/comparator.sch, drawn with the SG13G2 PCells and the kit's standard cells.
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py -rd output=FILE
+
+import math
+import os
+
+import pya
+
+# device sizes from cells/comparator.sch: kind, w, l, ng
+SIZES = {
+    "M1": ("nmos", 20, 1, 4), "M2": ("nmos", 20, 1, 4),
+    "M7": ("pmos", 24, 0.25, 4), "M8": ("pmos", 24, 0.25, 4),
+    "M3": ("nmos", 10, 0.13, 2), "M4": ("nmos", 10, 0.13, 2),
+    "M3b": ("pmos", 1, 0.13, 1), "M4b": ("pmos", 1, 0.13, 1),
+    "M5": ("nmos", 3, 0.13, 1), "M6": ("nmos", 3, 0.13, 1),
+    "M5b": ("pmos", 1, 0.13, 1), "M6b": ("pmos", 1, 0.13, 1),
+    "M9": ("pmos", 1, 0.13, 1), "M10": ("pmos", 1, 0.13, 1),
+    "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 4, 0.13, 1),
+    "M13": ("pmos", 1.5, 0.13, 1), "M15": ("pmos", 1.5, 0.13, 1),
+    "M14": ("nmos", 0.3, 1, 1), "M16": ("nmos", 0.3, 1, 1),
+    "C5": ("cmim", 8.5, 8.5, 1), "C6": ("cmim", 8.5, 8.5, 1),
+}
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+OUTPUT = globals().get("output", "build/gds/comparator.gds")
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "Metal1": 8, "Via1": 19, "Metal2": 10,
+    "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50, "Metal5": 67, "TopMetal1": 126,
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
+
+VIA = 0.19
+PAD = 0.29
+STRAP = 0.2
+TRACK = 0.3
+PITCH = 0.64
+RING = 0.8
+
+# The pair of tracks that swap sides at the centre: the upper-left net jogs on Metal3 at -CROSS,
+# the other bridges on Metal4 between -3 CROSS and 3 CROSS, so no strap may land there.
+CROSS = 0.6
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("comparator")
+wires = {}
+
+
+def layer(name, purpose=0):
+    return layout.layer(LAYERS[name], purpose)
+
+
+def snap(value):
+    return math.floor(value / 0.005 + 0.5) * 0.005
+
+
+def rect(name, left, bottom, right, top_, net=None):
+    box = pya.DBox(snap(min(left, right)), snap(min(bottom, top_)), snap(max(left, right)), snap(max(bottom, top_)))
+    top.shapes(layer(name)).insert(box)
+    if net:
+        wires.setdefault(name, []).append((net, box))
+    return box
+
+
+def contact_row(left, bottom, right, top_):
+    count = max(1, int((right - left - 0.16) // 0.38) + 1)
+    start = (left + right - count * 0.16 - (count - 1) * 0.22) / 2
+    for i in range(count):
+        x = start + i * 0.38
+        rect("Cont", x, (bottom + top_) / 2 - 0.08, x + 0.16, (bottom + top_) / 2 + 0.08)
+
+
+def via(lower, x, y, net):
+    """A via from Metal(lower) to the metal above, each with 0.05 um around the cut."""
+    x, y = snap(x), snap(y)
+    rect(["Via1", "Via2", "Via3"][lower - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for name in METALS[lower - 1:lower + 1]:
+        rect(name, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, net)
+
+
+def orientation(mirror, flip):
+    return pya.DTrans({(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
+                       (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[mirror, flip])
+
+
+def place(cell, box, x, y, mirror=False, flip=False):
+    """Place a cell so that its box has its lower left corner at (x, y)."""
+    turn = orientation(mirror, flip)
+    moved = box.transformed(turn)
+    trans = pya.DTrans(pya.DVector(x - moved.left, y - moved.bottom)) * turn
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+# transistors
+
+class Transistor:
+    """A PCell transistor whose gate, source and drain end in pads that straps can reach.
+
+    In the cell's own frame the gate bar lies above the channel, the source bar below it and
+    the drain bar on Metal2 across its middle. Flipped, gate and source change places.
+    """
+
+    def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False):
+        kind, w, l, ng = SIZES[name]
+        if fingers:
+            w, ng = w * fingers / ng, fingers
+        self.name, self.nets, self.dummy = name, nets, dummy
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+        activ = cell.dbbox_per_layer(layer("Activ"))
+        self.width, self.height = activ.width(), activ.height()
+        self.trans = place(cell, activ, x, y, mirror, flip)
+        self.box = activ.transformed(self.trans)
+
+        strips = pya.Region(cell.begin_shapes_rec(layer("Metal1"))).merged()
+        strips = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in strips.each()), key=lambda box: box.left)
+        gates = pya.Region(cell.begin_shapes_rec(layer("GatPoly"))).merged()
+        gates = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in gates.each()), key=lambda box: box.left)
+        self.sources, self.drains = strips[0::2], strips[1::2]
+        self.pad_x = (self.sources[0].left + self.sources[0].right) / 2 - 0.15
+        self.draw_gate(gates)
+        self.draw_source()
+        if not dummy:
+            self.draw_drain()
+
+    def shape(self, name, left, bottom, right, top_, net=None):
+        box = pya.DBox(left, bottom, right, top_).transformed(self.trans)
+        return rect(name, box.left, box.bottom, box.right, box.top, net)
+
+    def draw_gate(self, gates):
+        h = self.height
+        net = self.nets["g"]
+        self.shape("GatPoly", gates[0].left - 0.1, h + 0.18, gates[-1].right + 0.1, h + 0.48)
+        centres = [(gate.left + gate.right) / 2 for gate in gates]
+        kept = [centres[0]]
+        for centre in centres[1:]:
+            if centre - kept[-1] >= 0.38:
+                kept.append(centre)
+        for centre in kept:
+            self.shape("Cont", centre - 0.08, h + 0.25, centre + 0.08, h + 0.41)
+        self.shape("Metal1", min(kept[0] - 0.13, self.pad_x - PAD / 2), h + 0.2, kept[-1] + 0.13, h + 0.46, net)
+
+    def draw_source(self):
+        strips = self.sources + (self.drains if self.dummy else [])
+        net = self.nets["s"]
+        for strip in strips:
+            self.shape("Metal1", strip.left, -0.36, strip.right, 0.01, net)
+        left = min(min(strip.left for strip in strips), self.pad_x - PAD / 2)
+        self.shape("Metal1", left, -0.62, max(strip.right for strip in strips), -0.36, net)
+        if self.dummy:
+            self.shape("Metal1", left, -0.62, left + 0.26, self.height + 0.46, net)
+
+    def draw_drain(self):
+        centres = [(strip.left + strip.right) / 2 for strip in self.drains]
+        middle = self.height / 2
+        net = self.nets["d"]
+        for centre in centres:
+            self.shape("Via1", centre - VIA / 2, middle - VIA / 2, centre + VIA / 2, middle + VIA / 2)
+            self.shape("Metal1", centre - 0.17, middle - PAD / 2, centre + 0.17, middle + PAD / 2, net)
+        self.shape("Metal2", centres[0] - PAD / 2, middle - PAD / 2, centres[-1] + PAD / 2, middle + PAD / 2, net)
+        self.drain_x = min(centres, key=lambda centre: abs(centre - self.width / 2))
+
+    def pad(self, terminal):
+        """Where a strap starts: a via on the gate or source bar, or the drain bar."""
+        h = self.height
+        x, y = {"g": (self.pad_x, h + 0.33), "s": (self.pad_x, -0.49), "d": (getattr(self, "drain_x", 0), h / 2)}[terminal]
+        point = self.trans * pya.DPoint(x, y)
+        if terminal != "d":
+            via(1, point.x, point.y, self.nets[terminal])
+        return point
+
+    def bar(self, terminal):
+        """The source bar or gate bar, in the top cell."""
+        h = self.height
+        bottom, top_ = {"s": (-0.62, -0.36), "g": (h + 0.2, h + 0.46)}[terminal]
+        left = min(self.pad_x - PAD / 2, self.sources[0].left)
+        right = max(strip.right for strip in self.sources + self.drains)
+        return pya.DBox(left, bottom, right, top_).transformed(self.trans)
+
+
+# channels of horizontal tracks on Metal3
+
+class Channel:
+    """Tracks from the top down. An entry is a net, or a pair of nets sharing a track side by side."""
+
+    def __init__(self, name, entries):
+        self.name, self.entries = name, entries
+        self.landings = {}
+
+    def set_bottom(self, bottom):
+        self.bottom = bottom
+        self.top = bottom + len(self.entries) * PITCH + 0.3
+
+    def slots(self, net):
+        return [i for i, entry in enumerate(self.entries) if net == entry or (isinstance(entry, tuple) and net in entry)]
+
+    def y(self, net, x):
+        slots = self.slots(net)
+        if not slots:
+            raise ValueError(f"{net} has no track in channel {self.name}")
+        if len(slots) == 2:
+            left = [i for i in slots if self.entries[i][0] == net][0]
+            slot = left if x < 0 else [i for i in slots if i != left][0]
+        else:
+            slot = slots[0]
+        return self.top - 0.15 - (slot + 0.5) * PITCH, slot
+
+    def land(self, net, x):
+        y, slot = self.y(net, x)
+        self.landings.setdefault((net, slot), []).append(x)
+        return y
+
+    def draw(self):
+        crossing = {}
+        for (net, slot), xs in self.landings.items():
+            if len(self.slots(net)) == 2:
+                crossing.setdefault(net, {})[slot] = xs
+                continue
+            y = self.y(net, xs[0])[0]
+            grow = max(0, 0.6 - (max(xs) - min(xs) + PAD)) / 2
+            rect("Metal3", min(xs) - PAD / 2 - grow, y - TRACK / 2, max(xs) + PAD / 2 + grow, y + TRACK / 2, net)
+        for net, parts in crossing.items():
+            upper = min(self.slots(net))
+            left_slot = [i for i in self.slots(net) if self.entries[i][0] == net][0]
+            right_slot = [i for i in self.slots(net) if i != left_slot][0]
+            y_left = self.top - 0.15 - (left_slot + 0.5) * PITCH
+            y_right = self.top - 0.15 - (right_slot + 0.5) * PITCH
+            lefts, rights = parts.get(left_slot, []), parts.get(right_slot, [])
+            if left_slot == upper:
+                rect("Metal3", min(lefts + [-CROSS]) - PAD / 2, y_left - TRACK / 2, -CROSS + TRACK / 2, y_left + TRACK / 2, net)
+                rect("Metal3", -CROSS - TRACK / 2, y_right - TRACK / 2, -CROSS + TRACK / 2, y_left + TRACK / 2, net)
+                rect("Metal3", -CROSS - TRACK / 2, y_right - TRACK / 2, max(rights + [-CROSS]) + PAD / 2, y_right + TRACK / 2, net)
+                if any(x > -CROSS + PAD / 2 for x in lefts):
+                    raise ValueError(f"{net} lands right of its jog in channel {self.name}")
+            else:
+                rect("Metal3", min(lefts) - PAD / 2, y_left - TRACK / 2, -3 * CROSS, y_left + TRACK / 2, net)
+                via(3, -3 * CROSS, y_left, net)
+                rect("Metal4", -3 * CROSS - STRAP / 2, y_left - STRAP / 2, 3 * CROSS + STRAP / 2, y_left + STRAP / 2, net)
+                rect("Metal4", 3 * CROSS - STRAP / 2, y_left, 3 * CROSS + STRAP / 2, y_right, net)
+                via(3, 3 * CROSS, y_right, net)
+                rect("Metal3", 3 * CROSS, y_right - TRACK / 2, max(rights) + PAD / 2, y_right + TRACK / 2, net)
+                if any(x > -3 * CROSS for x in lefts) or any(x < 3 * CROSS for x in rights):
+                    raise ValueError(f"{net} lands inside its bridge in channel {self.name}")
+
+
+def strap(net, start, channel):
+    """A vertical strap on Metal2 from a pad at start to the net's track."""
+    y, slot = channel.y(net, start.x)
+    near = [x for x in channel.landings.get((net, slot), []) if abs(x - start.x) < 0.7]
+    channel.land(net, start.x)
+    rect("Metal2", start.x - STRAP / 2, min(start.y, y), start.x + STRAP / 2, max(start.y, y), net)
+    if near:
+        # a second via this close would break the via spacing, so the strap joins the first one's pad
+        rect("Metal2", min(start.x, near[0]) - PAD / 2, y - PAD / 2, max(start.x, near[0]) + PAD / 2, y + PAD / 2, net)
+    else:
+        via(2, start.x, y, net)
+
+
+def trunk(net, x, channels):
+    """A vertical Metal4 line joining the net's tracks in several channels."""
+    ys = [channel.land(net, x) for channel in channels]
+    rect("Metal4", x - STRAP / 2, min(ys), x + STRAP / 2, max(ys), net)
+    for y in ys:
+        via(3, x, y, net)
+
+
+def check_spacing():
+    """Stop where wires of two nets on one metal come closer than its spacing."""
+    faults = []
+    for name, pieces in wires.items():
+        by_net = {}
+        for net, box in pieces:
+            by_net.setdefault(net, pya.Region()).insert(box.to_itype(layout.dbu))
+        nets = sorted(by_net)
+        for i, first in enumerate(nets):
+            grown = by_net[first].sized(round(SPACE[name] / layout.dbu) - 1)
+            for second in nets[i + 1:]:
+                touching = grown & by_net[second]
+                if not touching.is_empty():
+                    faults.append(f"{name}: {first} and {second} at {touching.bbox().to_dtype(layout.dbu)}")
+    if faults:
+        raise ValueError("wires too close:\n  " + "\n  ".join(faults))
+
+
+
+def finger(name):
+    kind, w, l, ng = SIZES[name]
+    return w / ng
+
+
+def width(name, fingers=None):
+    kind, w, l, ng = SIZES[name]
+    if fingers:
+        w, ng = w * fingers / ng, fingers
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+    return cell.dbbox_per_layer(layer("Activ")).width()
+
+
+def halves(entries, y, start, gap, flip=False):
+    """Mirror-image pairs from the centre outwards: (size, left nets, right nets, fingers) each."""
+    placed = []
+    edge = start
+    for name, left_nets, right_nets, fingers in entries:
+        size = width(name, fingers)
+        dummy = left_nets["d"] == left_nets["s"]
+        placed.append((Transistor(name, -edge - size, y, left_nets, flip=flip, fingers=fingers, dummy=dummy),
+                       Transistor(name, edge, y, right_nets, mirror=True, flip=flip, fingers=fingers, dummy=dummy)))
+        edge += size + gap
+    return placed, edge - gap
+
+
+def nets(gate, source, drain):
+    return {"g": gate, "s": source, "d": drain}
+
+
+def top_aligned(name, top_):
+    return top_ - finger(name)
+
+
+# channels from the bottom up
+tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
+pair_channel = Channel("pair", [("core_n", "core_p"), ("core_p", "core_n"), "inp", "inn", "tail_enable"])
+switch_channel = Channel("switch", ["reset_b", ("core_n", "core_p"), ("lgn", "lgp"), ("sense_n", "sense_p"),
+                                    "amplify", "amplify_b"])
+logic_channel = Channel("logic", [("sense_n", "sense_p"), "reset_b", ("outn", "outp"), "tail_enable",
+                                  ("core_p", "core_n"), ("core_n", "core_p"), ("lgn", "lgp")])
+
+# tail
+ring_inner = RING
+tail_y = ring_inner + 1.02
+tail = Transistor("M11", -width("M11") / 2, tail_y, nets("tail_gate", "vss", "tail_mid"))
+tail_channel.set_bottom(tail_y + finger("M11") + 0.78)
+
+# input pair, a common-centroid ABBA row with a dummy at each end
+pair_y = tail_channel.top + 0.72
+half = SIZES["M1"][3] // 2
+pair, pair_edge = halves([
+    ("M2", nets("inn", "tail", "core_p"), nets("inn", "tail", "core_p"), half),
+    ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half),
+    ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1),
+], pair_y, 0.4, 0.6)
+tail_switch = Transistor("M12", pair_edge + 1.0, pair_y, nets("tail_enable", "tail_mid", "tail"))
+pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
+pair_channel.set_bottom(pair_top + 0.3)
+
+# switches of the diode and cross-coupled connections, and the output inverters' pull-downs
+switch_y = pair_channel.top + 0.72
+switches, switch_edge = halves([
+    ("M3", nets("amplify", "core_n", "lgn"), nets("amplify", "core_p", "lgp"), None),
+    ("M5", nets("amplify_b", "core_p", "lgn"), nets("amplify_b", "core_n", "lgp"), None),
+    ("M16", nets("core_n", "vss", "sense_n"), nets("core_p", "vss", "sense_p"), None),
+], switch_y, 1.0, 0.95)
+switch_top = switch_y + max(finger(name) for name in ["M3", "M5", "M16"]) + 0.48
+switch_channel.set_bottom(switch_top + 0.3)
+
+# PMOS row, upside down so the sources face the well tap
+pmos_names = ["M7", "M3b", "M5b", "M15", "M9"]
+pmos_top = switch_channel.top + 0.58 + max(finger(name) for name in pmos_names)
+equalizers = [
+    Transistor("M9", -0.2 - width("M9"), top_aligned("M9", pmos_top), nets("reset_b", "core_p", "core_n"), flip=True),
+    Transistor("M10", 0.2, top_aligned("M10", pmos_top), nets("reset_b", "lgp", "lgn"), mirror=True, flip=True),
+]
+loads = []
+edge = 1.6
+for name, left_nets, right_nets, gap in [
+        ("M7", nets("lgn", "vdd", "core_n"), nets("lgp", "vdd", "core_p"), 0.9),
+        ("M3b", nets("amplify_b", "core_n", "lgn"), nets("amplify_b", "core_p", "lgp"), 0.9),
+        ("M5b", nets("amplify", "core_p", "lgn"), nets("amplify", "core_n", "lgp"), 0.9),
+        ("M15", nets("core_n", "vdd", "sense_n"), nets("core_p", "vdd", "sense_p"), 0.9)]:
+    size = width(name)
+    y = top_aligned(name, pmos_top)
+    loads.append((Transistor(name, -edge - size, y, left_nets, flip=True),
+                  Transistor(name, edge, y, right_nets, mirror=True, flip=True)))
+    edge += size + gap
+pmos_edge = edge - 0.9
+
+# well tap over the PMOS row
+tap_bottom = pmos_top + 0.95
+tap_top = tap_bottom + 0.6
+rect("Activ", -pmos_edge, tap_bottom, pmos_edge, tap_top)
+contact_row(-pmos_edge, tap_bottom, pmos_edge, tap_top)
+rect("Metal1", -pmos_edge, tap_bottom, pmos_edge, tap_top, "vdd")
+shortest = min(finger(name) for name in pmos_names)
+rect("pSD", -pmos_edge - 0.18, pmos_top - shortest - 0.3, pmos_edge + 0.18, pmos_top + 0.3)
+rect("NWell", -pmos_edge - 0.6, pmos_top - max(finger(name) for name in pmos_names) - 0.6, pmos_edge + 0.6, tap_top + 0.4)
+for left, right in loads:
+    for device in (left, right):
+        if device.nets["s"] == "vdd":
+            bar = device.bar("s")
+            rect("Metal1", bar.left, bar.bottom, bar.right, tap_bottom + 0.1, "vdd")
+logic_channel.set_bottom(tap_top + 0.3)
+
+# standard cells, upside down so their VSS rail meets the ring
+library = pya.Layout()
+library.read(STDCELLS)
+
+
+def standard_cell(name):
+    cell = layout.create_cell(name)
+    cell.copy_tree(library.cell(name))
+    return cell, cell.dbbox_per_layer(layout.layer(189, 4))
+
+
+PINS = {"sg13g2_xnor2_1": {"A": (1.9175, 1.7125), "B": (1.41, 1.7125), "Y": (2.835, 2.62)},
+        "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6)}}
+logic_y = logic_channel.top + 0.5
+xnor, xnor_box = standard_cell("sg13g2_xnor2_1")
+nand, nand_box = standard_cell("sg13g2_nand2_1")
+gates = [
+    ("sg13g2_xnor2_1", place(xnor, xnor_box, -xnor_box.width() / 2, logic_y, flip=True),
+     {"A": "outp", "B": "outn", "Y": "tail_enable"}),
+    ("sg13g2_nand2_1", place(nand, nand_box, -xnor_box.width() / 2 - nand_box.width(), logic_y, flip=True),
+     {"A": "sense_n", "B": "reset_b", "Y": "outn"}),
+    ("sg13g2_nand2_1", place(nand, nand_box, xnor_box.width() / 2, logic_y, mirror=True, flip=True),
+     {"A": "sense_p", "B": "reset_b", "Y": "outp"}),
+]
+logic_edge = xnor_box.width() / 2 + nand_box.width()
+logic_top = logic_y + xnor_box.height()
+
+# capacitors C5 and C6 on Metal5 and TopMetal1, beside the logic
+capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIZES['C5'][1]:g}u", "l": f"{SIZES['C5'][2]:g}u"})
+plate = capacitor.dbbox_per_layer(layer("Metal5"))
+top_plate = capacitor.dbbox_per_layer(layer("TopMetal1"))
+cap_y = logic_channel.bottom
+cap_edge = 7.6
+bottom_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "Metal5"})
+top_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "TopMetal1",
+                                                         "vn_columns": 1, "vn_rows": 1})
+stack_box = top_stack.dbbox()
+capacitors = []
+for side, top_net, bottom_net in [(-1, "core_p", "lgn"), (1, "core_n", "lgp")]:
+    trans = place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
+    inner = cap_edge + 0.3
+    middle = cap_y + plate.height() / 2
+    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, middle))))
+    reach = cap_edge - 1.0 - stack_box.width() / 2
+    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, middle))))
+    plate_inner = top_plate.transformed(trans)
+    rect("TopMetal1", side * (cap_edge + 1.2), middle - stack_box.height() / 2, side * reach,
+         middle + stack_box.height() / 2)
+    capacitors.append((side, inner, reach, middle, top_net, bottom_net))
+
+# substrate ring
+half_width = max(tail.box.right, tail_switch.box.right + 0.5, cap_edge + plate.width()) + 1.0
+ring_top = max(logic_top, cap_y + plate.height()) + 0.6
+for left, bottom, right, top_ in [(-half_width - RING, 0, half_width + RING, RING),
+                                  (-half_width - RING, ring_top, half_width + RING, ring_top + RING),
+                                  (-half_width - RING, 0, -half_width, ring_top + RING),
+                                  (half_width, 0, half_width + RING, ring_top + RING)]:
+    rect("Activ", left, bottom, right, top_)
+    rect("pSD", left - 0.03, bottom - 0.03, right + 0.03, top_ + 0.03)
+    rect("Metal1", left, bottom, right, top_, "vss")
+    if right - left > top_ - bottom:
+        contact_row(left, bottom, right, top_)
+    else:
+        for i in range(int((top_ - bottom - 2 * RING - 0.4) / 0.38)):
+            y = bottom + RING + 0.2 + i * 0.38
+            rect("Cont", (left + right) / 2 - 0.08, y, (left + right) / 2 + 0.08, y + 0.16)
+
+# wiring: gates and drains leave a normal row upwards, sources downwards
+bar = tail.bar("s")
+rect("Metal1", bar.left, RING - 0.1, bar.right, bar.bottom + 0.05, "vss")
+strap("tail_gate", tail.pad("g"), tail_channel)
+strap("tail_mid", tail.pad("d"), tail_channel)
+
+for left, right in pair:
+    for device in (left, right):
+        if device.dummy:
+            strap("vss", device.pad("s"), tail_channel)
+            continue
+        strap(device.nets["g"], device.pad("g"), pair_channel)
+        strap(device.nets["d"], device.pad("d"), pair_channel)
+        strap("tail", device.pad("s"), tail_channel)
+strap("tail_enable", tail_switch.pad("g"), pair_channel)
+strap("tail_mid", tail_switch.pad("s"), tail_channel)
+strap("tail", tail_switch.pad("d"), tail_channel)
+for x in (-half_width - RING / 2, half_width + RING / 2):
+    y = tail_channel.land("vss", x)
+    via(1, x, y, "vss")
+    via(2, x, y, "vss")
+    rect("Metal2", x - PAD / 2, y - 0.3, x + PAD / 2, y + 0.3, "vss")
+
+for left, right in switches:
+    for device in (left, right):
+        strap(device.nets["g"], device.pad("g"), switch_channel)
+        strap(device.nets["d"], device.pad("d"), switch_channel)
+        if device.nets["s"] == "vss":
+            bar = device.bar("s")
+            if device.box.left < 0:
+                rect("Metal1", -half_width - 0.1, bar.bottom, bar.left + 0.05, bar.top, "vss")
+            else:
+                rect("Metal1", bar.right - 0.05, bar.bottom, half_width + 0.1, bar.top, "vss")
+        else:
+            strap(device.nets["s"], device.pad("s"), pair_channel)
+
+# the upside-down PMOS row: gates and drains down, sources up
+for device in equalizers + [device for pair_ in loads for device in pair_]:
+    strap(device.nets["g"], device.pad("g"), switch_channel)
+    strap(device.nets["d"], device.pad("d"), switch_channel)
+    if device.nets["s"] != "vdd":
+        strap(device.nets["s"], device.pad("s"), logic_channel)
+
+for name, trans, pins in gates:
+    for pin, net in pins.items():
+        point = trans * pya.DPoint(*PINS[name][pin])
+        via(1, point.x, point.y, net)
+        strap(net, point, logic_channel)
+
+# supplies of the standard cells
+rail = 0.22
+for side in (-1, 1):
+    rect("Metal1", side * (logic_edge - 0.1), logic_y - rail, side * (logic_edge + 0.6), logic_y + rail, "vdd")
+    rect("Metal1", side * (logic_edge + 0.1), tap_bottom, side * (logic_edge + 0.6), logic_y + rail, "vdd")
+rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
+
+# vertical lines on Metal4 between the channels
+for net, x, channels in [
+        ("core_n", -2.6, [pair_channel, switch_channel, logic_channel]),
+        ("core_p", 2.6, [pair_channel, switch_channel, logic_channel]),
+        ("sense_n", -3.2, [switch_channel, logic_channel]),
+        ("sense_p", 3.2, [switch_channel, logic_channel]),
+        ("reset_b", -3.8, [switch_channel, logic_channel]),
+        ("reset_b", 3.8, [switch_channel, logic_channel]),
+        ("tail_enable", 4.4, [pair_channel, logic_channel])]:
+    trunk(net, x, channels)
+
+for side, inner, reach, middle, top_net, bottom_net in capacitors:
+    ys = [logic_channel.land(bottom_net, side * inner), switch_channel.land(bottom_net, side * inner)]
+    rect("Metal4", side * inner - STRAP / 2, min(ys), side * inner + STRAP / 2, middle, bottom_net)
+    for y in ys:
+        via(3, side * inner, y, bottom_net)
+    y = logic_channel.land(top_net, side * reach)
+    rect("Metal4", side * reach - STRAP / 2, y, side * reach + STRAP / 2, middle, top_net)
+    via(3, side * reach, y, top_net)
+
+for channel in (tail_channel, pair_channel, switch_channel, logic_channel):
+    channel.draw()
+check_spacing()
+
+# port labels on the top cell's metal
+for net, channel in [("inp", pair_channel), ("inn", pair_channel), ("tail_gate", tail_channel),
+                     ("amplify", switch_channel), ("amplify_b", switch_channel), ("reset_b", switch_channel),
+                     ("outp", logic_channel), ("outn", logic_channel)]:
+    (slot_net, slot), xs = next(((key, xs) for key, xs in channel.landings.items() if key[0] == net))
+    x = sorted(xs)[len(xs) // 2]
+    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, x, channel.y(net, x)[0]))
+top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vdd", 0, (tap_bottom + tap_top) / 2))
+top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vss", 0, RING / 2))
+
+os.makedirs(os.path.dirname(os.path.abspath(OUTPUT)), exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
