@@ -39,9 +39,6 @@ TRACK = 0.3
 PITCH = 0.64
 RING = 0.8
 
-# The pair of tracks that swap sides at the centre: the upper-left net jogs on Metal3 at -CROSS,
-# the other bridges on Metal4 between -3 CROSS and 3 CROSS, so no strap may land there.
-CROSS = 0.6
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -66,7 +63,7 @@ def rect(name, left, bottom, right, top_, net=None):
 
 
 def contact_row(left, bottom, right, top_):
-    count = max(1, int((right - left - 0.16) // 0.38) + 1)
+    count = max(1, int((right - left - 0.3) // 0.38) + 1)
     start = (left + right - count * 0.16 - (count - 1) * 0.22) / 2
     for i in range(count):
         x = start + i * 0.38
@@ -104,10 +101,11 @@ class Transistor:
     the drain bar on Metal2 across its middle. Flipped, gate and source change places.
     """
 
-    def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False):
+    def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False, share=1):
         kind, w, l, ng = SIZES[name]
         if fingers:
             w, ng = w * fingers / ng, fingers
+        w *= share
         self.name, self.nets, self.dummy = name, nets, dummy
         cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
         activ = cell.dbbox_per_layer(layer("Activ"))
@@ -133,6 +131,7 @@ class Transistor:
     def draw_gate(self, gates):
         h = self.height
         net = self.nets["g"]
+        self.poly_bar = pya.DBox(gates[0].left - 0.1, h + 0.18, gates[-1].right + 0.1, h + 0.48).transformed(self.trans)
         self.shape("GatPoly", gates[0].left - 0.1, h + 0.18, gates[-1].right + 0.1, h + 0.48)
         centres = [(gate.left + gate.right) / 2 for gate in gates]
         kept = [centres[0]]
@@ -141,7 +140,7 @@ class Transistor:
                 kept.append(centre)
         for centre in kept:
             self.shape("Cont", centre - 0.08, h + 0.25, centre + 0.08, h + 0.41)
-        self.shape("Metal1", min(kept[0] - 0.13, self.pad_x - PAD / 2), h + 0.2, kept[-1] + 0.13, h + 0.46, net)
+        self.gate_bar = self.shape("Metal1", min(kept[0] - 0.13, self.pad_x - PAD / 2), h + 0.2, kept[-1] + 0.13, h + 0.46, net)
 
     def draw_source(self):
         strips = self.sources + (self.drains if self.dummy else [])
@@ -174,82 +173,64 @@ class Transistor:
 
     def bar(self, terminal):
         """The source bar or gate bar, in the top cell."""
-        h = self.height
-        bottom, top_ = {"s": (-0.62, -0.36), "g": (h + 0.2, h + 0.46)}[terminal]
+        if terminal == "g":
+            return self.gate_bar
         left = min(self.pad_x - PAD / 2, self.sources[0].left)
         right = max(strip.right for strip in self.sources + self.drains)
-        return pya.DBox(left, bottom, right, top_).transformed(self.trans)
+        return pya.DBox(left, -0.62, right, -0.36).transformed(self.trans)
 
 
 # channels of horizontal tracks on Metal3
 
 class Channel:
-    """Tracks from the top down. An entry is a net, or a pair of nets sharing a track side by side."""
+    """Horizontal tracks on Metal3, listed from the top down.
 
-    def __init__(self, name, entries):
-        self.name, self.entries = name, entries
+    An entry is a net, None for an empty track, or a pair (left net, right net) that share a track
+    as mirror images. Nets in a matched group span the same length, so they carry the same load.
+    """
+
+    def __init__(self, name, entries, matched=()):
+        self.name, self.entries, self.matched = name, entries, matched
         self.landings = {}
 
     def set_bottom(self, bottom):
         self.bottom = bottom
         self.top = bottom + len(self.entries) * PITCH + 0.3
 
-    def slots(self, net):
-        return [i for i, entry in enumerate(self.entries) if net == entry or (isinstance(entry, tuple) and net in entry)]
-
-    def y(self, net, x):
-        slots = self.slots(net)
-        if not slots:
-            raise ValueError(f"{net} has no track in channel {self.name}")
-        if len(slots) == 2:
-            left = [i for i in slots if self.entries[i][0] == net][0]
-            slot = left if x < 0 else [i for i in slots if i != left][0]
-        else:
-            slot = slots[0]
-        return self.top - 0.15 - (slot + 0.5) * PITCH, slot
+    def y(self, net):
+        for slot, entry in enumerate(self.entries):
+            if net == entry or (isinstance(entry, tuple) and net in entry):
+                return self.top - 0.15 - (slot + 0.5) * PITCH
+        raise ValueError(f"{net} has no track in channel {self.name}")
 
     def land(self, net, x):
-        y, slot = self.y(net, x)
-        self.landings.setdefault((net, slot), []).append(x)
-        return y
+        self.landings.setdefault(net, []).append(x)
+        return self.y(net)
 
     def draw(self):
-        crossing = {}
-        for (net, slot), xs in self.landings.items():
-            if len(self.slots(net)) == 2:
-                crossing.setdefault(net, {})[slot] = xs
-                continue
-            y = self.y(net, xs[0])[0]
-            grow = max(0, 0.6 - (max(xs) - min(xs) + PAD)) / 2
-            rect("Metal3", min(xs) - PAD / 2 - grow, y - TRACK / 2, max(xs) + PAD / 2 + grow, y + TRACK / 2, net)
-        for net, parts in crossing.items():
-            upper = min(self.slots(net))
-            left_slot = [i for i in self.slots(net) if self.entries[i][0] == net][0]
-            right_slot = [i for i in self.slots(net) if i != left_slot][0]
-            y_left = self.top - 0.15 - (left_slot + 0.5) * PITCH
-            y_right = self.top - 0.15 - (right_slot + 0.5) * PITCH
-            lefts, rights = parts.get(left_slot, []), parts.get(right_slot, [])
-            if left_slot == upper:
-                rect("Metal3", min(lefts + [-CROSS]) - PAD / 2, y_left - TRACK / 2, -CROSS + TRACK / 2, y_left + TRACK / 2, net)
-                rect("Metal3", -CROSS - TRACK / 2, y_right - TRACK / 2, -CROSS + TRACK / 2, y_left + TRACK / 2, net)
-                rect("Metal3", -CROSS - TRACK / 2, y_right - TRACK / 2, max(rights + [-CROSS]) + PAD / 2, y_right + TRACK / 2, net)
-                if any(x > -CROSS + PAD / 2 for x in lefts):
-                    raise ValueError(f"{net} lands right of its jog in channel {self.name}")
-            else:
-                rect("Metal3", min(lefts) - PAD / 2, y_left - TRACK / 2, -3 * CROSS, y_left + TRACK / 2, net)
-                via(3, -3 * CROSS, y_left, net)
-                rect("Metal4", -3 * CROSS - STRAP / 2, y_left - STRAP / 2, 3 * CROSS + STRAP / 2, y_left + STRAP / 2, net)
-                rect("Metal4", 3 * CROSS - STRAP / 2, y_left, 3 * CROSS + STRAP / 2, y_right, net)
-                via(3, 3 * CROSS, y_right, net)
-                rect("Metal3", 3 * CROSS, y_right - TRACK / 2, max(rights) + PAD / 2, y_right + TRACK / 2, net)
-                if any(x > -3 * CROSS for x in lefts) or any(x < 3 * CROSS for x in rights):
-                    raise ValueError(f"{net} lands inside its bridge in channel {self.name}")
+        spans = {net: [min(xs), max(xs)] for net, xs in self.landings.items()}
+        for entry in self.entries:
+            if isinstance(entry, tuple) and all(net in spans for net in entry):
+                left, right = spans[entry[0]], spans[entry[1]]
+                outer = max(-left[0], right[1])
+                inner = min(-left[1], right[0])
+                if inner < (PAD + 0.21) / 2:
+                    raise ValueError(f"{entry} meet at the centre of channel {self.name}")
+                spans[entry[0]], spans[entry[1]] = [-outer, -inner], [inner, outer]
+        for group in self.matched:
+            span = [min(spans[net][0] for net in group), max(spans[net][1] for net in group)]
+            for net in group:
+                spans[net] = span
+        for net, (left, right) in spans.items():
+            y = self.y(net)
+            grow = max(0, 0.6 - (right - left + PAD)) / 2
+            rect("Metal3", left - PAD / 2 - grow, y - TRACK / 2, right + PAD / 2 + grow, y + TRACK / 2, net)
 
 
 def strap(net, start, channel):
     """A vertical strap on Metal2 from a pad at start to the net's track."""
-    y, slot = channel.y(net, start.x)
-    near = [x for x in channel.landings.get((net, slot), []) if abs(x - start.x) < 0.7]
+    y = channel.y(net)
+    near = [x for x in channel.landings.get(net, []) if abs(x - start.x) < 0.7]
     channel.land(net, start.x)
     rect("Metal2", start.x - STRAP / 2, min(start.y, y), start.x + STRAP / 2, max(start.y, y), net)
     if near:
@@ -291,25 +272,27 @@ def finger(name):
     return w / ng
 
 
-def width(name, fingers=None):
+def width(name, fingers=None, share=1):
     kind, w, l, ng = SIZES[name]
     if fingers:
         w, ng = w * fingers / ng, fingers
+    w *= share
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
     return cell.dbbox_per_layer(layer("Activ")).width()
 
 
-def halves(entries, y, start, gap, flip=False):
-    """Mirror-image pairs from the centre outwards: (size, left nets, right nets, fingers) each."""
+def halves(entries, y, start, flip=False):
+    """Mirror-image pairs from the centre outwards: (size, left nets, right nets, fingers, gap before) each."""
     placed = []
     edge = start
-    for name, left_nets, right_nets, fingers in entries:
+    for name, left_nets, right_nets, fingers, gap in entries:
+        edge += gap
         size = width(name, fingers)
         dummy = left_nets["d"] == left_nets["s"]
         placed.append((Transistor(name, -edge - size, y, left_nets, flip=flip, fingers=fingers, dummy=dummy),
                        Transistor(name, edge, y, right_nets, mirror=True, flip=flip, fingers=fingers, dummy=dummy)))
-        edge += size + gap
-    return placed, edge - gap
+        edge += size
+    return placed, edge
 
 
 def nets(gate, source, drain):
@@ -322,11 +305,13 @@ def top_aligned(name, top_):
 
 # channels from the bottom up
 tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
-pair_channel = Channel("pair", [("core_n", "core_p"), ("core_p", "core_n"), "inp", "inn", "tail_enable"])
-switch_channel = Channel("switch", ["reset_b", ("core_n", "core_p"), ("lgn", "lgp"), ("sense_n", "sense_p"),
-                                    "amplify", "amplify_b"])
-logic_channel = Channel("logic", [("sense_n", "sense_p"), "reset_b", ("outn", "outp"), "tail_enable",
-                                  ("core_p", "core_n"), ("core_n", "core_p"), ("lgn", "lgp")])
+# Empty tracks keep core_n from core_p, and each core node from the load gate that swings against it
+# while regenerating, since coupling between those counts twice.
+pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, "core_p", None, "inn"],
+                       [("core_n", "core_p"), ("inp", "inn")])
+switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify", "amplify_b"])
+logic_channel = Channel("logic", ["tail_enable", "reset_b", "outn", "outp", None, "lgn", None, "core_p", None,
+                                  "core_n", None, "lgp", None], [("core_n", "core_p"), ("lgn", "lgp")])
 
 # tail
 ring_inner = RING
@@ -338,38 +323,41 @@ tail_channel.set_bottom(tail_y + finger("M11") + 0.78)
 pair_y = tail_channel.top + 0.72
 half = SIZES["M1"][3] // 2
 pair, pair_edge = halves([
-    ("M2", nets("inn", "tail", "core_p"), nets("inn", "tail", "core_p"), half),
-    ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half),
-    ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1),
-], pair_y, 0.4, 0.6)
+    ("M2", nets("inn", "tail", "core_p"), nets("inn", "tail", "core_p"), half, 0),
+    ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half, 0.6),
+    ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1, 0.6),
+], pair_y, 0.4)
 tail_switch = Transistor("M12", pair_edge + 1.0, pair_y, nets("tail_enable", "tail_mid", "tail"))
 pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
 pair_channel.set_bottom(pair_top + 0.3)
 
-# switches of the diode and cross-coupled connections, and the output inverters' pull-downs
+# switches of the diode and cross-coupled connections
 switch_y = pair_channel.top + 0.72
 switches, switch_edge = halves([
-    ("M3", nets("amplify", "core_n", "lgn"), nets("amplify", "core_p", "lgp"), None),
-    ("M5", nets("amplify_b", "core_p", "lgn"), nets("amplify_b", "core_n", "lgp"), None),
-    ("M16", nets("core_n", "vss", "sense_n"), nets("core_p", "vss", "sense_p"), None),
-], switch_y, 1.0, 0.95)
-switch_top = switch_y + max(finger(name) for name in ["M3", "M5", "M16"]) + 0.48
+    ("M3", nets("amplify", "core_n", "lgn"), nets("amplify", "core_p", "lgp"), None, 0),
+    ("M5", nets("amplify_b", "core_p", "lgn"), nets("amplify_b", "core_n", "lgp"), None, 0.95),
+], switch_y, 1.0)
+switch_top = switch_y + max(finger(name) for name in ["M3", "M5"]) + 0.48
 switch_channel.set_bottom(switch_top + 0.3)
 
 # PMOS row, upside down so the sources face the well tap
-pmos_names = ["M7", "M3b", "M5b", "M15", "M9"]
+pmos_names = ["M7", "M3b", "M5b", "M9", "M10"]
 pmos_top = switch_channel.top + 0.58 + max(finger(name) for name in pmos_names)
-equalizers = [
-    Transistor("M9", -0.2 - width("M9"), top_aligned("M9", pmos_top), nets("reset_b", "core_p", "core_n"), flip=True),
-    Transistor("M10", 0.2, top_aligned("M10", pmos_top), nets("reset_b", "lgp", "lgn"), mirror=True, flip=True),
-]
+# M9 and M10 join the two sides, so each is drawn as two mirrored halves with source and drain swapped
+equalizers = []
+edge = 0.4
+for name, near, far in [("M10", "lgn", "lgp"), ("M9", "core_n", "core_p")]:
+    y = top_aligned(name, pmos_top)
+    size = width(name, share=0.5)
+    equalizers += [Transistor(name, -edge - size, y, nets("reset_b", far, near), flip=True, share=0.5),
+                   Transistor(name, edge, y, nets("reset_b", near, far), mirror=True, flip=True, share=0.5)]
+    edge += size + 0.6
 loads = []
-edge = 1.6
+edge += 0.3
 for name, left_nets, right_nets, gap in [
-        ("M7", nets("lgn", "vdd", "core_n"), nets("lgp", "vdd", "core_p"), 0.9),
         ("M3b", nets("amplify_b", "core_n", "lgn"), nets("amplify_b", "core_p", "lgp"), 0.9),
         ("M5b", nets("amplify", "core_p", "lgn"), nets("amplify", "core_n", "lgp"), 0.9),
-        ("M15", nets("core_n", "vdd", "sense_n"), nets("core_p", "vdd", "sense_p"), 0.9)]:
+        ("M7", nets("lgn", "vdd", "core_n"), nets("lgp", "vdd", "core_p"), 0.9)]:
     size = width(name)
     y = top_aligned(name, pmos_top)
     loads.append((Transistor(name, -edge - size, y, left_nets, flip=True),
@@ -419,6 +407,26 @@ gates = [
 ]
 logic_edge = xnor_box.width() / 2 + nand_box.width()
 logic_top = logic_y + xnor_box.height()
+
+# The output inverters sit beside their NAND gates, in the standard cells' well and substrate
+# bands, so sense_n and sense_p stay a few microns long.
+inverters = []
+inverter_edge = logic_edge + 0.6
+for side, core, sense in [(-1, "core_n", "sense_n"), (1, "core_p", "sense_p")]:
+    pull_up = Transistor("M15", inverter_edge if side > 0 else -inverter_edge - width("M15"), logic_y + 0.45,
+                         nets(core, "vdd", sense), mirror=side > 0)
+    pull_down = Transistor("M16", inverter_edge if side > 0 else -inverter_edge - width("M16"), logic_y + 3.05,
+                           nets(core, "vss", sense), mirror=side > 0, flip=True)
+    inverters.append((side, core, sense, pull_up, pull_down))
+    gate_up, gate_down = pull_up.bar("g"), pull_down.bar("g")
+    rect("Metal1", max(gate_up.left, gate_down.left), gate_up.bottom, min(gate_up.right, gate_down.right),
+         gate_down.top, core)
+    poly_up, poly_down = pull_up.poly_bar, pull_down.poly_bar
+    rect("GatPoly", max(poly_up.left, poly_down.left), poly_up.bottom, min(poly_up.right, poly_down.right),
+         poly_down.top)
+outer = inverter_edge + width("M16") + 0.3
+rect("NWell", -inverter_edge - width("M15") - 0.6, logic_y - 0.39, -logic_edge, logic_y + 2.03)
+rect("NWell", logic_edge, logic_y - 0.39, inverter_edge + width("M15") + 0.6, logic_y + 2.03)
 
 # capacitors C5 and C6 on Metal5 and TopMetal1, beside the logic
 capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIZES['C5'][1]:g}u", "l": f"{SIZES['C5'][2]:g}u"})
@@ -507,33 +515,42 @@ for name, trans, pins in gates:
     for pin, net in pins.items():
         point = trans * pya.DPoint(*PINS[name][pin])
         via(1, point.x, point.y, net)
-        strap(net, point, logic_channel)
+        if not net.startswith("sense"):
+            strap(net, point, logic_channel)
+            continue
+
+        # sense: both drains, then over the B pin to the A pin
+        _, core, _, pull_up, pull_down = next(entry for entry in inverters if entry[2] == net)
+        up, down = pull_up.pad("d"), pull_down.pad("d")
+        over = point.y + 0.5
+        rect("Metal2", up.x - STRAP / 2, up.y, up.x + STRAP / 2, down.y, net)
+        rect("Metal2", min(up.x, point.x) - STRAP / 2, over - STRAP / 2, max(up.x, point.x) + STRAP / 2, over + STRAP / 2, net)
+        rect("Metal2", point.x - STRAP / 2, point.y, point.x + STRAP / 2, over, net)
+        strap(core, pull_up.pad("g"), logic_channel)
 
 # supplies of the standard cells
 rail = 0.22
 for side in (-1, 1):
-    rect("Metal1", side * (logic_edge - 0.1), logic_y - rail, side * (logic_edge + 0.6), logic_y + rail, "vdd")
+    rect("Metal1", side * (logic_edge - 0.1), logic_y - rail, side * (inverter_edge + width("M15")), logic_y + rail, "vdd")
     rect("Metal1", side * (logic_edge + 0.1), tap_bottom, side * (logic_edge + 0.6), logic_y + rail, "vdd")
-rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
+rect("Metal1", -outer, logic_top - rail, outer, ring_top + 0.1, "vss")
 
 # vertical lines on Metal4 between the channels
 for net, x, channels in [
         ("core_n", -2.6, [pair_channel, switch_channel, logic_channel]),
         ("core_p", 2.6, [pair_channel, switch_channel, logic_channel]),
-        ("sense_n", -3.2, [switch_channel, logic_channel]),
-        ("sense_p", 3.2, [switch_channel, logic_channel]),
-        ("reset_b", -3.8, [switch_channel, logic_channel]),
-        ("reset_b", 3.8, [switch_channel, logic_channel]),
-        ("tail_enable", 4.4, [pair_channel, logic_channel])]:
+        ("reset_b", -4.4, [switch_channel, logic_channel]),
+        ("reset_b", 4.4, [switch_channel, logic_channel]),
+        ("tail_enable", 0, [pair_channel, logic_channel])]:
     trunk(net, x, channels)
 
 for side, inner, reach, middle, top_net, bottom_net in capacitors:
     ys = [logic_channel.land(bottom_net, side * inner), switch_channel.land(bottom_net, side * inner)]
-    rect("Metal4", side * inner - STRAP / 2, min(ys), side * inner + STRAP / 2, middle, bottom_net)
+    rect("Metal4", side * inner - PAD / 2, min(ys), side * inner + PAD / 2, middle, bottom_net)
     for y in ys:
         via(3, side * inner, y, bottom_net)
     y = logic_channel.land(top_net, side * reach)
-    rect("Metal4", side * reach - STRAP / 2, y, side * reach + STRAP / 2, middle, top_net)
+    rect("Metal4", side * reach - PAD / 2, y, side * reach + PAD / 2, middle, top_net)
     via(3, side * reach, y, top_net)
 
 for channel in (tail_channel, pair_channel, switch_channel, logic_channel):
@@ -544,9 +561,8 @@ check_spacing()
 for net, channel in [("inp", pair_channel), ("inn", pair_channel), ("tail_gate", tail_channel),
                      ("amplify", switch_channel), ("amplify_b", switch_channel), ("reset_b", switch_channel),
                      ("outp", logic_channel), ("outn", logic_channel)]:
-    (slot_net, slot), xs = next(((key, xs) for key, xs in channel.landings.items() if key[0] == net))
-    x = sorted(xs)[len(xs) // 2]
-    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, x, channel.y(net, x)[0]))
+    xs = sorted(channel.landings[net])
+    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, xs[len(xs) // 2], channel.y(net)))
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vdd", 0, (tap_bottom + tap_top) / 2))
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vss", 0, RING / 2))
 
