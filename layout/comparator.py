@@ -97,12 +97,15 @@ def place(cell, box, x, y, mirror=False, flip=False):
 class Transistor:
     """A PCell transistor whose gate, source and drain end in pads that straps can reach.
 
-    In the cell's own frame the gate bar lies above the channel, the source bar below it and
-    the drain bar on Metal2 across its middle. Flipped, gate and source change places.
+    In the cell's own frame the gate bar lies above the channel and the source bar below it. The
+    drain bar runs on Metal2 across the drain strips near the end that its strap leaves from.
+    Flipped, gate and source change places.
     """
 
-    def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False, share=1):
+    def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False, share=1,
+                 drain_end="gate"):
         kind, w, l, ng = SIZES[name]
+        self.drain_end = drain_end
         if fingers:
             w, ng = w * fingers / ng, fingers
         w *= share
@@ -154,7 +157,9 @@ class Transistor:
 
     def draw_drain(self):
         centres = [(strip.left + strip.right) / 2 for strip in self.drains]
-        middle = self.height / 2
+        h = self.height
+        middle = max(h / 2, h - 0.2) if self.drain_end == "gate" else min(h / 2, 0.2)
+        self.drain_y = middle
         net = self.nets["d"]
         for centre in centres:
             self.shape("Via1", centre - VIA / 2, middle - VIA / 2, centre + VIA / 2, middle + VIA / 2)
@@ -165,7 +170,7 @@ class Transistor:
     def pad(self, terminal):
         """Where a strap starts: a via on the gate or source bar, or the drain bar."""
         h = self.height
-        x, y = {"g": (self.pad_x, h + 0.33), "s": (self.pad_x, -0.49), "d": (getattr(self, "drain_x", 0), h / 2)}[terminal]
+        x, y = {"g": (self.pad_x, h + 0.33), "s": (self.pad_x, -0.49), "d": (getattr(self, "drain_x", 0), getattr(self, "drain_y", 0))}[terminal]
         point = self.trans * pya.DPoint(x, y)
         if terminal != "d":
             via(1, point.x, point.y, self.nets[terminal])
@@ -327,7 +332,7 @@ pair, pair_edge = halves([
     ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half, 0.6),
     ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1, 0.6),
 ], pair_y, 0.4)
-tail_switch = Transistor("M12", pair_edge + 1.0, pair_y, nets("tail_enable", "tail_mid", "tail"))
+tail_switch = Transistor("M12", pair_edge + 1.0, pair_y, nets("tail_enable", "tail_mid", "tail"), drain_end="source")
 pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
 pair_channel.set_bottom(pair_top + 0.3)
 
@@ -428,10 +433,9 @@ outer = inverter_edge + width("M16") + 0.3
 rect("NWell", -inverter_edge - width("M15") - 0.6, logic_y - 0.39, -logic_edge, logic_y + 2.03)
 rect("NWell", logic_edge, logic_y - 0.39, inverter_edge + width("M15") + 0.6, logic_y + 2.03)
 
-# capacitors C5 and C6 on Metal5 and TopMetal1, beside the logic
+# C5 and C6 on Metal5 and TopMetal1, beside the logic
 capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIZES['C5'][1]:g}u", "l": f"{SIZES['C5'][2]:g}u"})
 plate = capacitor.dbbox_per_layer(layer("Metal5"))
-top_plate = capacitor.dbbox_per_layer(layer("TopMetal1"))
 cap_y = logic_channel.bottom
 cap_edge = 7.6
 bottom_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "Metal5"})
@@ -440,13 +444,12 @@ top_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t
 stack_box = top_stack.dbbox()
 capacitors = []
 for side, top_net, bottom_net in [(-1, "core_p", "lgn"), (1, "core_n", "lgp")]:
-    trans = place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
+    place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
     inner = cap_edge + 0.3
     middle = cap_y + plate.height() / 2
     top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, middle))))
     reach = cap_edge - 1.0 - stack_box.width() / 2
     top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, middle))))
-    plate_inner = top_plate.transformed(trans)
     rect("TopMetal1", side * (cap_edge + 1.2), middle - stack_box.height() / 2, side * reach,
          middle + stack_box.height() / 2)
     capacitors.append((side, inner, reach, middle, top_net, bottom_net))
