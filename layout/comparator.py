@@ -446,13 +446,14 @@ capacitors = []
 for side, top_net, bottom_net in [(-1, "core_p", "lgn"), (1, "core_n", "lgp")]:
     place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
     inner = cap_edge + 0.3
-    middle = cap_y + plate.height() / 2
-    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, middle))))
+    low = cap_y + 0.3
+    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, low))))
     reach = cap_edge - 1.0 - stack_box.width() / 2
-    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, middle))))
-    rect("TopMetal1", side * (cap_edge + 1.2), middle - stack_box.height() / 2, side * reach,
-         middle + stack_box.height() / 2)
-    capacitors.append((side, inner, reach, middle, top_net, bottom_net))
+    bridge = cap_y + 1.1 + stack_box.height() / 2
+    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, bridge))))
+    rect("TopMetal1", side * (cap_edge + 1.2), bridge - stack_box.height() / 2, side * reach,
+         bridge + stack_box.height() / 2)
+    capacitors.append((side, inner, low, reach, bridge, top_net, bottom_net))
 
 # substrate ring
 half_width = max(tail.box.right, tail_switch.box.right + 0.5, cap_edge + plate.width()) + 1.0
@@ -542,18 +543,19 @@ rect("Metal1", -outer, logic_top - rail, outer, ring_top + 0.1, "vss")
 for net, x, channels in [
         ("core_n", -2.6, [pair_channel, switch_channel, logic_channel]),
         ("core_p", 2.6, [pair_channel, switch_channel, logic_channel]),
+        ("lgn", -1.6, [switch_channel, logic_channel]),
+        ("lgp", 1.6, [switch_channel, logic_channel]),
         ("reset_b", -4.4, [switch_channel, logic_channel]),
         ("reset_b", 4.4, [switch_channel, logic_channel]),
         ("tail_enable", 0, [pair_channel, logic_channel])]:
     trunk(net, x, channels)
 
-for side, inner, reach, middle, top_net, bottom_net in capacitors:
-    ys = [logic_channel.land(bottom_net, side * inner), switch_channel.land(bottom_net, side * inner)]
-    rect("Metal4", side * inner - PAD / 2, min(ys), side * inner + PAD / 2, middle, bottom_net)
-    for y in ys:
-        via(3, side * inner, y, bottom_net)
+for side, inner, low, reach, bridge, top_net, bottom_net in capacitors:
+    y = switch_channel.land(bottom_net, side * inner)
+    rect("Metal4", side * inner - PAD / 2, y, side * inner + PAD / 2, low, bottom_net)
+    via(3, side * inner, y, bottom_net)
     y = logic_channel.land(top_net, side * reach)
-    rect("Metal4", side * reach - PAD / 2, y, side * reach + PAD / 2, middle, top_net)
+    rect("Metal4", side * reach - PAD / 2, min(y, bridge), side * reach + PAD / 2, max(y, bridge), top_net)
     via(3, side * reach, y, top_net)
 
 for channel in (tail_channel, pair_channel, switch_channel, logic_channel):
