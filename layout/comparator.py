@@ -8,17 +8,19 @@ import pya
 
 # device sizes from cells/comparator.sch: kind, w, l, ng
 SIZES = {
-    "M1": ("nmos", 20, 1, 4), "M2": ("nmos", 20, 1, 4),
-    "M7": ("pmos", 24, 0.25, 4), "M8": ("pmos", 24, 0.25, 4),
-    "M3": ("nmos", 10, 0.13, 2), "M4": ("nmos", 10, 0.13, 2),
+    "M1": ("nmos", 48, 0.42, 12), "M2": ("nmos", 48, 0.42, 12),
+    "M7": ("pmos", 6, 0.35, 2), "M8": ("pmos", 6, 0.35, 2),
+    "M3": ("nmos", 2, 0.13, 1), "M4": ("nmos", 2, 0.13, 1),
     "M3b": ("pmos", 1, 0.13, 1), "M4b": ("pmos", 1, 0.13, 1),
-    "M5": ("nmos", 3, 0.13, 1), "M6": ("nmos", 3, 0.13, 1),
-    "M5b": ("pmos", 1, 0.13, 1), "M6b": ("pmos", 1, 0.13, 1),
+    "M5": ("nmos", 4, 0.13, 1), "M6": ("nmos", 4, 0.13, 1),
+    "M5b": ("pmos", 2, 0.13, 1), "M6b": ("pmos", 2, 0.13, 1),
     "M9": ("pmos", 1, 0.13, 1), "M10": ("pmos", 1, 0.13, 1),
     "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 4, 0.13, 1),
-    "M13": ("pmos", 1.5, 0.13, 1), "M15": ("pmos", 1.5, 0.13, 1),
-    "M14": ("nmos", 0.3, 1, 1), "M16": ("nmos", 0.3, 1, 1),
-    "C5": ("cmim", 8.5, 8.5, 1), "C6": ("cmim", 8.5, 8.5, 1),
+    "M13": ("pmos", 1.1, 0.35, 1), "M15": ("pmos", 1.1, 0.35, 1),
+    "M14": ("nmos", 2, 0.5, 2), "M16": ("nmos", 2, 0.5, 2),
+    "M17": ("nmos", 0.3, 0.13, 1), "M18": ("nmos", 0.3, 0.13, 1),
+    "M19": ("nmos", 2, 0.13, 1), "M20": ("nmos", 2, 0.13, 1),
+    "C5": ("cmim", 1.14, 1.14, 1), "C6": ("cmim", 1.14, 1.14, 1),
 }
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -294,10 +296,17 @@ def halves(entries, y, start, flip=False):
         edge += gap
         size = width(name, fingers)
         dummy = left_nets["d"] == left_nets["s"]
-        placed.append((Transistor(name, -edge - size, y, left_nets, flip=flip, fingers=fingers, dummy=dummy),
-                       Transistor(name, edge, y, right_nets, mirror=True, flip=flip, fingers=fingers, dummy=dummy)))
+        end = "source" if name in DRAINS_DOWN else "gate"
+        placed.append((Transistor(name, -edge - size, y, left_nets, flip=flip, fingers=fingers, dummy=dummy,
+                                  drain_end=end),
+                       Transistor(name, edge, y, right_nets, mirror=True, flip=flip, fingers=fingers, dummy=dummy,
+                                  drain_end=end)))
         edge += size
     return placed, edge
+
+
+# drains taken near the source bar
+DRAINS_DOWN = {"M20"}
 
 
 def nets(gate, source, drain):
@@ -314,25 +323,28 @@ tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
 # while regenerating, since coupling between those counts twice.
 pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, "core_p", None, "inn"],
                        [("core_n", "core_p"), ("inp", "inn")])
-switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify", "amplify_b"])
-logic_channel = Channel("logic", ["tail_enable", "reset_b", "outn", "outp", None, "lgn", None, "core_p", None,
+switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify",
+                                    "amplify_b"])
+logic_channel = Channel("logic", ["tail_enable", "amplify_b", "outn", "outp", None, "lgn", None, "core_p", None,
                                   "core_n", None, "lgp", None], [("core_n", "core_p"), ("lgn", "lgp")])
+output_channel = Channel("output", ["amplify", "tail_gate", "tail_enable", None, ("sense_n", "sense_p"), None,
+                                    ("core_n", "core_p")])
 
 # tail
 ring_inner = RING
 tail_y = ring_inner + 1.02
-tail = Transistor("M11", -width("M11") / 2, tail_y, nets("tail_gate", "vss", "tail_mid"))
+tail = Transistor("M11", -width("M11") / 2, tail_y, nets("tail_gate", "vss", "tail_mid"), drain_end="source")
 tail_channel.set_bottom(tail_y + finger("M11") + 0.78)
 
-# input pair, a common-centroid ABBA row with a dummy at each end
+# input pair, a common-centroid ABBA row with a dummy at each end and the tail switch M12 in the middle
 pair_y = tail_channel.top + 0.72
 half = SIZES["M1"][3] // 2
 pair, pair_edge = halves([
     ("M2", nets("inn", "tail", "core_p"), nets("inn", "tail", "core_p"), half, 0),
     ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half, 0.6),
     ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1, 0.6),
-], pair_y, 0.4)
-tail_switch = Transistor("M12", pair_edge + 1.0, pair_y, nets("tail_enable", "tail_mid", "tail"), drain_end="source")
+], pair_y, width("M12") / 2 + 0.45)
+tail_switch = Transistor("M12", -width("M12") / 2, pair_y, nets("tail_enable", "tail_mid", "tail"), drain_end="source")
 pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
 pair_channel.set_bottom(pair_top + 0.3)
 
@@ -342,7 +354,8 @@ switches, switch_edge = halves([
     ("M3", nets("amplify", "core_n", "lgn"), nets("amplify", "core_p", "lgp"), None, 0),
     ("M5", nets("amplify_b", "core_p", "lgn"), nets("amplify_b", "core_n", "lgp"), None, 0.95),
 ], switch_y, 1.0)
-switch_top = switch_y + max(finger(name) for name in ["M3", "M5"]) + 0.48
+switch_names = ["M3", "M5"]
+switch_top = switch_y + max(finger(name) for name in switch_names) + 0.48
 switch_channel.set_bottom(switch_top + 0.3)
 
 # PMOS row, upside down so the sources face the well tap
@@ -406,58 +419,54 @@ gates = [
     ("sg13g2_xnor2_1", place(xnor, xnor_box, -xnor_box.width() / 2, logic_y, flip=True),
      {"A": "outp", "B": "outn", "Y": "tail_enable"}),
     ("sg13g2_nand2_1", place(nand, nand_box, -xnor_box.width() / 2 - nand_box.width(), logic_y, flip=True),
-     {"A": "sense_n", "B": "reset_b", "Y": "outn"}),
+     {"A": "sense_n", "B": "amplify_b", "Y": "outn"}),
     ("sg13g2_nand2_1", place(nand, nand_box, xnor_box.width() / 2, logic_y, mirror=True, flip=True),
-     {"A": "sense_p", "B": "reset_b", "Y": "outp"}),
+     {"A": "sense_p", "B": "amplify_b", "Y": "outp"}),
 ]
 logic_edge = xnor_box.width() / 2 + nand_box.width()
 logic_top = logic_y + xnor_box.height()
 
-# The output inverters sit beside their NAND gates, in the standard cells' well and substrate
-# bands, so sense_n and sense_p stay a few microns long.
-inverters = []
-inverter_edge = logic_edge + 0.6
-for side, core, sense in [(-1, "core_n", "sense_n"), (1, "core_p", "sense_p")]:
-    pull_up = Transistor("M15", inverter_edge if side > 0 else -inverter_edge - width("M15"), logic_y + 0.45,
-                         nets(core, "vdd", sense), mirror=side > 0)
-    pull_down = Transistor("M16", inverter_edge if side > 0 else -inverter_edge - width("M16"), logic_y + 3.05,
-                           nets(core, "vss", sense), mirror=side > 0, flip=True)
-    inverters.append((side, core, sense, pull_up, pull_down))
-    gate_up, gate_down = pull_up.bar("g"), pull_down.bar("g")
-    rect("Metal1", max(gate_up.left, gate_down.left), gate_up.bottom, min(gate_up.right, gate_down.right),
-         gate_down.top, core)
-    poly_up, poly_down = pull_up.poly_bar, pull_down.poly_bar
-    rect("GatPoly", max(poly_up.left, poly_down.left), poly_up.bottom, min(poly_up.right, poly_down.right),
-         poly_down.top)
-outer = inverter_edge + width("M16") + 0.3
-rect("NWell", -inverter_edge - width("M15") - 0.6, logic_y - 0.39, -logic_edge, logic_y + 2.03)
-rect("NWell", logic_edge, logic_y - 0.39, inverter_edge + width("M15") + 0.6, logic_y + 2.03)
+# The output stages sit beside their NAND gates, so sense_n and sense_p stay short. The pull-up
+# shares the standard cells' well and VDD rail, the NMOS face it upside down across a channel.
+stage_edge = logic_edge + 0.6
+pull_ups = halves([("M15", nets("core_n", "vdd", "sense_n"), nets("core_p", "vdd", "sense_p"), None, 0)],
+                  logic_y + 0.45, stage_edge)[0]
+rect("NWell", -stage_edge - width("M15") - 0.6, logic_y - 0.39, -logic_edge, logic_y + 2.03)
+rect("NWell", logic_edge, logic_y - 0.39, stage_edge + width("M15") + 0.6, logic_y + 2.03)
+output_channel.set_bottom(logic_y + 0.45 + finger("M15") + 0.78)
+stage_y = output_channel.top + 0.58
+stage, stage_outer = halves([
+    ("M18", nets("amplify", "vss", "sense_n"), nets("amplify", "vss", "sense_p"), None, 0),
+    ("M16", nets("tail_gate", "sink_n", "sense_n"), nets("tail_gate", "sink_p", "sense_p"), None, 0.7),
+    ("M20", nets("tail_enable", "vss", "sink_n"), nets("tail_enable", "vss", "sink_p"), None, 0.9),
+], stage_y, stage_edge, flip=True)
+stage_top = stage_y + max(finger(name) for name in ["M16", "M18", "M20"]) + 0.62
 
-# C5 and C6 on Metal5 and TopMetal1, beside the logic
+# C5 and C6 on Metal5 and TopMetal1, over the standard cells
 capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIZES['C5'][1]:g}u", "l": f"{SIZES['C5'][2]:g}u"})
 plate = capacitor.dbbox_per_layer(layer("Metal5"))
-cap_y = logic_channel.bottom
-cap_edge = 7.6
-bottom_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "Metal5"})
+bottom_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "Metal5",
+                                                            "vn_columns": 1, "vn_rows": 1})
 top_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "TopMetal1",
                                                          "vn_columns": 1, "vn_rows": 1})
 stack_box = top_stack.dbbox()
+cap_edge = 1.8
+cap_y = logic_y + 0.3
+middle = cap_y + plate.height() / 2
 capacitors = []
 for side, top_net, bottom_net in [(-1, "core_p", "lgn"), (1, "core_n", "lgp")]:
     place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
     inner = cap_edge + 0.3
-    low = cap_y + 0.3
-    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, low))))
-    reach = cap_edge - 1.0 - stack_box.width() / 2
-    bridge = cap_y + 1.1 + stack_box.height() / 2
-    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, bridge))))
-    rect("TopMetal1", side * (cap_edge + 1.2), bridge - stack_box.height() / 2, side * reach,
-         bridge + stack_box.height() / 2)
-    capacitors.append((side, inner, low, reach, bridge, top_net, bottom_net))
+    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, middle))))
+    reach = cap_edge + plate.width() + 1.0 + stack_box.width() / 2
+    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, middle))))
+    rect("TopMetal1", side * (cap_edge + 0.5), middle - stack_box.height() / 2, side * reach,
+         middle + stack_box.height() / 2)
+    capacitors.append((side, inner, reach, top_net, bottom_net))
 
 # substrate ring
-half_width = max(tail.box.right, tail_switch.box.right + 0.5, cap_edge + plate.width()) + 1.0
-ring_top = max(logic_top, cap_y + plate.height()) + 0.6
+half_width = max(tail.box.right, pair_edge, reach + stack_box.width() / 2) + 1.0
+ring_top = max(logic_top, stage_top) + 0.6
 for left, bottom, right, top_ in [(-half_width - RING, 0, half_width + RING, RING),
                                   (-half_width - RING, ring_top, half_width + RING, ring_top + RING),
                                   (-half_width - RING, 0, -half_width, ring_top + RING),
@@ -498,7 +507,7 @@ for x in (-half_width - RING / 2, half_width + RING / 2):
 for left, right in switches:
     for device in (left, right):
         strap(device.nets["g"], device.pad("g"), switch_channel)
-        strap(device.nets["d"], device.pad("d"), switch_channel)
+        strap(device.nets["d"], device.pad("d"), pair_channel if device.drain_end == "source" else switch_channel)
         if device.nets["s"] == "vss":
             bar = device.bar("s")
             if device.box.left < 0:
@@ -519,46 +528,58 @@ for name, trans, pins in gates:
     for pin, net in pins.items():
         point = trans * pya.DPoint(*PINS[name][pin])
         via(1, point.x, point.y, net)
-        if not net.startswith("sense"):
-            strap(net, point, logic_channel)
-            continue
+        strap(net, point, output_channel if net.startswith("sense") else logic_channel)
 
-        # sense: both drains, then over the B pin to the A pin
-        _, core, _, pull_up, pull_down = next(entry for entry in inverters if entry[2] == net)
-        up, down = pull_up.pad("d"), pull_down.pad("d")
-        over = point.y + 0.5
-        rect("Metal2", up.x - STRAP / 2, up.y, up.x + STRAP / 2, down.y, net)
-        rect("Metal2", min(up.x, point.x) - STRAP / 2, over - STRAP / 2, max(up.x, point.x) + STRAP / 2, over + STRAP / 2, net)
-        rect("Metal2", point.x - STRAP / 2, point.y, point.x + STRAP / 2, over, net)
-        strap(core, pull_up.pad("g"), logic_channel)
+for left, right in pull_ups:
+    for device in (left, right):
+        strap(device.nets["g"], device.pad("g"), output_channel)
+        strap(device.nets["d"], device.pad("d"), output_channel)
+
+# the upside-down output NMOS: gates and the sense drains down, sources up to the ring or to sink
+for left, right in stage:
+    for device in (left, right):
+        strap(device.nets["g"], device.pad("g"), output_channel)
+        if device.nets["d"].startswith("sense"):
+            strap(device.nets["d"], device.pad("d"), output_channel)
+        if device.nets["s"] == "vss":
+            bar = device.bar("s")
+            rect("Metal1", bar.left, bar.bottom, bar.right, ring_top + 0.1, "vss")
+    for sink, ground in [(left, stage[-1][0]), (right, stage[-1][1])]:
+        if sink.nets["s"].startswith("sink"):
+            start, end = sink.pad("s"), ground.pad("d")
+            net = sink.nets["s"]
+            rect("Metal2", start.x - PAD / 2, min(start.y, end.y), start.x + PAD / 2, max(start.y, end.y) + PAD / 2, net)
+            rect("Metal2", min(start.x, end.x) - PAD / 2, end.y - PAD / 2, max(start.x, end.x) + PAD / 2, end.y + PAD / 2,
+                 net)
 
 # supplies of the standard cells
 rail = 0.22
 for side in (-1, 1):
-    rect("Metal1", side * (logic_edge - 0.1), logic_y - rail, side * (inverter_edge + width("M15")), logic_y + rail, "vdd")
+    rect("Metal1", side * (logic_edge - 0.1), logic_y - rail, side * (stage_edge + width("M15")), logic_y + rail, "vdd")
     rect("Metal1", side * (logic_edge + 0.1), tap_bottom, side * (logic_edge + 0.6), logic_y + rail, "vdd")
-rect("Metal1", -outer, logic_top - rail, outer, ring_top + 0.1, "vss")
+rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
 
 # vertical lines on Metal4 between the channels
 for net, x, channels in [
-        ("core_n", -2.6, [pair_channel, switch_channel, logic_channel]),
-        ("core_p", 2.6, [pair_channel, switch_channel, logic_channel]),
+        ("core_n", -2.7, [pair_channel, switch_channel, logic_channel, output_channel]),
+        ("core_p", 2.7, [pair_channel, switch_channel, logic_channel, output_channel]),
+        ("amplify", -3.3, [switch_channel, output_channel]),
+        ("amplify", 3.3, [switch_channel, output_channel]),
         ("lgn", -1.6, [switch_channel, logic_channel]),
         ("lgp", 1.6, [switch_channel, logic_channel]),
-        ("reset_b", -4.4, [switch_channel, logic_channel]),
-        ("reset_b", 4.4, [switch_channel, logic_channel]),
-        ("tail_enable", 0, [pair_channel, logic_channel])]:
+        ("amplify_b", -4.4, [switch_channel, logic_channel]),
+        ("amplify_b", 4.4, [switch_channel, logic_channel]),
+        ("tail_enable", 0, [pair_channel, logic_channel, output_channel]),
+        ("tail_gate", -7.5, [tail_channel, output_channel])]:
     trunk(net, x, channels)
 
-for side, inner, low, reach, bridge, top_net, bottom_net in capacitors:
-    y = switch_channel.land(bottom_net, side * inner)
-    rect("Metal4", side * inner - PAD / 2, y, side * inner + PAD / 2, low, bottom_net)
-    via(3, side * inner, y, bottom_net)
-    y = logic_channel.land(top_net, side * reach)
-    rect("Metal4", side * reach - PAD / 2, min(y, bridge), side * reach + PAD / 2, max(y, bridge), top_net)
-    via(3, side * reach, y, top_net)
+for side, inner, reach, top_net, bottom_net in capacitors:
+    for net, x in [(bottom_net, side * inner), (top_net, side * reach)]:
+        y = logic_channel.land(net, x)
+        rect("Metal4", x - PAD / 2, y, x + PAD / 2, middle, net)
+        via(3, x, y, net)
 
-for channel in (tail_channel, pair_channel, switch_channel, logic_channel):
+for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel):
     channel.draw()
 check_spacing()
 
