@@ -39,6 +39,7 @@ PAD = 0.29
 STRAP = 0.2
 TRACK = 0.3
 PITCH = 0.64
+CROSS = 0.35
 RING = 0.8
 
 
@@ -194,6 +195,9 @@ class Channel:
 
     An entry is a net, None for an empty track, or a pair (left net, right net) that share a track
     as mirror images. Nets in a matched group span the same length, so they carry the same load.
+    Two nets listed in two pairs, each on the left of one, swap tracks at the centre (a twisted
+    pair). The upper-left net jogs on Metal3 at -CROSS, the other bridges on Metal4 through the
+    empty track between them, so no strap may land within 3 CROSS of the centre.
     """
 
     def __init__(self, name, entries, matched=()):
@@ -204,18 +208,32 @@ class Channel:
         self.bottom = bottom
         self.top = bottom + len(self.entries) * PITCH + 0.3
 
-    def y(self, net):
-        for slot, entry in enumerate(self.entries):
-            if net == entry or (isinstance(entry, tuple) and net in entry):
-                return self.top - 0.15 - (slot + 0.5) * PITCH
-        raise ValueError(f"{net} has no track in channel {self.name}")
+    def slots(self, net):
+        return [slot for slot, entry in enumerate(self.entries)
+                if net == entry or (isinstance(entry, tuple) and net in entry)]
+
+    def slot(self, net, x=0):
+        slots = self.slots(net)
+        if not slots:
+            raise ValueError(f"{net} has no track in channel {self.name}")
+        if len(slots) == 1:
+            return slots[0]
+        left = next(slot for slot in slots if self.entries[slot][0] == net)
+        return left if x < 0 else next(slot for slot in slots if slot != left)
+
+    def level(self, slot):
+        return self.top - 0.15 - (slot + 0.5) * PITCH
+
+    def y(self, net, x=0):
+        return self.level(self.slot(net, x))
 
     def land(self, net, x):
         self.landings.setdefault(net, []).append(x)
-        return self.y(net)
+        return self.y(net, x)
 
     def draw(self):
-        spans = {net: [min(xs), max(xs)] for net, xs in self.landings.items()}
+        twisted = {net for net in self.landings if len(self.slots(net)) == 2}
+        spans = {net: [min(xs), max(xs)] for net, xs in self.landings.items() if net not in twisted}
         for entry in self.entries:
             if isinstance(entry, tuple) and all(net in spans for net in entry):
                 left, right = spans[entry[0]], spans[entry[1]]
@@ -225,19 +243,49 @@ class Channel:
                     raise ValueError(f"{entry} meet at the centre of channel {self.name}")
                 spans[entry[0]], spans[entry[1]] = [-outer, -inner], [inner, outer]
         for group in self.matched:
-            span = [min(spans[net][0] for net in group), max(spans[net][1] for net in group)]
-            for net in group:
-                spans[net] = span
+            if all(net in spans for net in group):
+                span = [min(spans[net][0] for net in group), max(spans[net][1] for net in group)]
+                for net in group:
+                    spans[net] = span
         for net, (left, right) in spans.items():
             y = self.y(net)
             grow = max(0, 0.6 - (right - left + PAD)) / 2
             rect("Metal3", left - PAD / 2 - grow, y - TRACK / 2, right + PAD / 2 + grow, y + TRACK / 2, net)
+        if twisted:
+            self.draw_twist(twisted)
+
+    def draw_twist(self, nets):
+        outer = max(abs(x) for net in nets for x in self.landings[net]) + PAD / 2
+        for net in nets:
+            left_slot, right_slot = self.slot(net, -1), self.slot(net, 1)
+            y_left, y_right = self.level(left_slot), self.level(right_slot)
+            lefts = [x for x in self.landings[net] if x < 0]
+            rights = [x for x in self.landings[net] if x >= 0]
+            if left_slot < right_slot:
+                reach = -CROSS
+                if any(x > reach - PAD / 2 for x in lefts):
+                    raise ValueError(f"{net} lands inside its jog in channel {self.name}")
+                rect("Metal3", -outer, y_left - TRACK / 2, reach + TRACK / 2, y_left + TRACK / 2, net)
+                rect("Metal3", reach - TRACK / 2, y_right - TRACK / 2, reach + TRACK / 2, y_left + TRACK / 2, net)
+                rect("Metal3", reach - TRACK / 2, y_right - TRACK / 2, outer, y_right + TRACK / 2, net)
+            else:
+                reach = 3 * CROSS
+                if any(x > -reach - PAD for x in lefts) or any(x < reach + PAD for x in rights):
+                    raise ValueError(f"{net} lands inside its bridge in channel {self.name}")
+                middle = (y_left + y_right) / 2
+                rect("Metal3", -outer, y_left - TRACK / 2, -reach, y_left + TRACK / 2, net)
+                via(3, -reach, y_left, net)
+                rect("Metal4", -reach - STRAP / 2, y_left, -reach + STRAP / 2, middle, net)
+                rect("Metal4", -reach - STRAP / 2, middle - STRAP / 2, reach + STRAP / 2, middle + STRAP / 2, net)
+                rect("Metal4", reach - STRAP / 2, middle, reach + STRAP / 2, y_right, net)
+                via(3, reach, y_right, net)
+                rect("Metal3", reach, y_right - TRACK / 2, outer, y_right + TRACK / 2, net)
 
 
 def strap(net, start, channel):
     """A vertical strap on Metal2 from a pad at start to the net's track."""
-    y = channel.y(net)
-    near = [x for x in channel.landings.get(net, []) if abs(x - start.x) < 0.7]
+    y = channel.y(net, start.x)
+    near = [x for x in channel.landings.get(net, []) if abs(x - start.x) < 0.7 and (x < 0) == (start.x < 0)]
     channel.land(net, start.x)
     rect("Metal2", start.x - STRAP / 2, min(start.y, y), start.x + STRAP / 2, max(start.y, y), net)
     if near:
@@ -324,11 +372,10 @@ tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
 pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, "core_p", None, "inn"],
                        [("core_n", "core_p"), ("inp", "inn")])
 switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify",
-                                    "amplify_b"])
-logic_channel = Channel("logic", ["tail_enable", "amplify_b", "outn", "outp", None, "lgn", None, "core_p", None,
-                                  "core_n", None, "lgp", None], [("core_n", "core_p"), ("lgn", "lgp")])
-output_channel = Channel("output", ["amplify", "tail_gate", "tail_enable", None, ("sense_n", "sense_p"), None,
-                                    ("core_n", "core_p")])
+                                    "amplify_b", "tail_enable"])
+logic_channel = Channel("logic", ["tail_enable", "amplify_b", "outn", "outp", None, "lgn", None, ("core_p", "core_n"),
+                                  None, ("core_n", "core_p"), None, "lgp", None], [("lgn", "lgp")])
+output_channel = Channel("output", ["amplify", "tail_gate", "tail_enable", ("sense_n", "sense_p"), ("core_n", "core_p")])
 
 # tail
 ring_inner = RING
@@ -569,7 +616,9 @@ for net, x, channels in [
         ("lgp", 1.6, [switch_channel, logic_channel]),
         ("amplify_b", -4.4, [switch_channel, logic_channel]),
         ("amplify_b", 4.4, [switch_channel, logic_channel]),
-        ("tail_enable", 0, [pair_channel, logic_channel, output_channel]),
+        # tail_enable rises past the twisted core tracks of the logic channel away from the centre
+        ("tail_enable", 0, [pair_channel, switch_channel]),
+        ("tail_enable", 3.85, [switch_channel, logic_channel, output_channel]),
         ("tail_gate", -7.5, [tail_channel, output_channel])]:
     trunk(net, x, channels)
 
