@@ -56,6 +56,15 @@ def load(gds, cell_name):
     return layout, tops[0]
 
 
+def check_netlist(path, cell_name):
+    """The cell must be a subcircuit of the netlist being judged, so the figures are that circuit's."""
+    if not os.path.isfile(path):
+        raise CheckError(f"no netlist at {path}")
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", open(path, errors="replace").read())
+    if cell_name.lower() not in (name.lower() for name in names):
+        raise CheckError(f"{path} has no subcircuit {cell_name}")
+
+
 def region(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -108,6 +117,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="a netlist that must hold the checked cell as a subcircuit")
     parser.add_argument("--properties", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     parser.add_argument("-v", "--verbose", action="store_true")
@@ -116,6 +126,8 @@ def main():
     try:
         layers = kit_layers(args.properties)
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            check_netlist(args.netlist, cell.name)
         shapes = {name: region(layout, cell, layer) for name, layer in layers.items()}
         if all(part.is_empty() for part in shapes.values()):
             raise CheckError(f"{args.gds} has no shapes on the checked layers")

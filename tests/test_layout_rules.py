@@ -161,3 +161,16 @@ def test_missing_layer_properties_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, write(tmp_path, draw), "--properties",
                              str(tmp_path / "none.lyp")], capture_output=True, text=True)
     assert result.returncode != 0 and "lu_b_violations" not in result.stdout
+
+
+def test_netlist_must_hold_the_cell(tmp_path):
+    def draw(cell, layout):
+        tie(cell, layout, 0, 0)
+    gds = write(tmp_path, draw)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    result = subprocess.run([sys.executable, SCRIPT, gds, "--netlist", str(netlist)], capture_output=True, text=True)
+    assert result.returncode != 0 and "lu_b_violations" not in result.stdout
+    netlist.write_text("* extracted\n.subckt top a b\n.ends\n")
+    result = subprocess.run([sys.executable, SCRIPT, gds, "--netlist", str(netlist)], capture_output=True, text=True)
+    assert result.returncode == 0 and "lu_b_violations = 0" in result.stdout
