@@ -188,16 +188,3 @@ it low through reset and the amplifier phase, so the
 last decision does not reach the next one, and M19 cuts
 the sink with the tail. The NANDs hold both outputs
 high until amplify falls.} 1620 260 0 0 0.2 0.2 {}
-T {estimated wire load} -40 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 740 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} 0 710 0 1 {name=p104 lab=core_p}
-C {lab_pin.sym} 0 770 0 1 {name=p105 lab=vss}
-C {devices/capa.sym} 200 740 0 0 {name=Cw2 value=3f m=1}
-C {lab_pin.sym} 200 710 0 1 {name=p106 lab=core_n}
-C {lab_pin.sym} 200 770 0 1 {name=p107 lab=vss}
-C {devices/capa.sym} 400 740 0 0 {name=Cw3 value=3f m=1}
-C {lab_pin.sym} 400 710 0 1 {name=p108 lab=load_gate_p}
-C {lab_pin.sym} 400 770 0 1 {name=p109 lab=vss}
-C {devices/capa.sym} 600 740 0 0 {name=Cw4 value=3f m=1}
-C {lab_pin.sym} 600 710 0 1 {name=p110 lab=load_gate_n}
-C {lab_pin.sym} 600 770 0 1 {name=p111 lab=vss}

@@ -15,12 +15,11 @@ SIZES = {
     "M5": ("nmos", 4, 0.13, 1), "M6": ("nmos", 4, 0.13, 1),
     "M5b": ("pmos", 2, 0.13, 1), "M6b": ("pmos", 2, 0.13, 1),
     "M9": ("pmos", 1, 0.13, 1), "M10": ("pmos", 1, 0.13, 1),
-    "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 4, 0.13, 1),
+    "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 8, 0.13, 2),
     "M13": ("pmos", 1.1, 0.35, 1), "M15": ("pmos", 1.1, 0.35, 1),
     "M14": ("nmos", 2, 0.5, 2), "M16": ("nmos", 2, 0.5, 2),
     "M17": ("nmos", 0.3, 0.13, 1), "M18": ("nmos", 0.3, 0.13, 1),
     "M19": ("nmos", 2, 0.13, 1), "M20": ("nmos", 2, 0.13, 1),
-    "C5": ("cmim", 1.14, 1.14, 1), "C6": ("cmim", 1.14, 1.14, 1),
 }
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -106,9 +105,9 @@ class Transistor:
     """
 
     def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False, share=1,
-                 drain_end="gate"):
+                 drain_end="gate", gate_far=False):
         kind, w, l, ng = SIZES[name]
-        self.drain_end = drain_end
+        self.drain_end, self.gate_far = drain_end, gate_far
         if fingers:
             w, ng = w * fingers / ng, fingers
         w *= share
@@ -125,6 +124,8 @@ class Transistor:
         gates = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in gates.each()), key=lambda box: box.left)
         self.sources, self.drains = strips[0::2], strips[1::2]
         self.pad_x = (self.sources[0].left + self.sources[0].right) / 2 - 0.15
+        self.gate_x = (self.sources[-1].left + self.sources[-1].right) / 2 + 0.15 if gate_far else self.pad_x
+        self.source_x = self.pad_x
         self.draw_gate(gates)
         self.draw_source()
         if not dummy:
@@ -146,7 +147,8 @@ class Transistor:
                 kept.append(centre)
         for centre in kept:
             self.shape("Cont", centre - 0.08, h + 0.25, centre + 0.08, h + 0.41)
-        self.gate_bar = self.shape("Metal1", min(kept[0] - 0.13, self.pad_x - PAD / 2), h + 0.2, kept[-1] + 0.13, h + 0.46, net)
+        self.gate_bar = self.shape("Metal1", min(kept[0] - 0.13, self.gate_x - PAD / 2), h + 0.2,
+                                   max(kept[-1] + 0.13, self.gate_x + PAD / 2), h + 0.46, net)
 
     def draw_source(self):
         strips = self.sources + (self.drains if self.dummy else [])
@@ -173,7 +175,8 @@ class Transistor:
     def pad(self, terminal):
         """Where a strap starts: a via on the gate or source bar, or the drain bar."""
         h = self.height
-        x, y = {"g": (self.pad_x, h + 0.33), "s": (self.pad_x, -0.49), "d": (getattr(self, "drain_x", 0), getattr(self, "drain_y", 0))}[terminal]
+        x, y = {"g": (self.gate_x, h + 0.33), "s": (self.source_x, -0.49),
+                "d": (getattr(self, "drain_x", 0), getattr(self, "drain_y", 0))}[terminal]
         point = self.trans * pya.DPoint(x, y)
         if terminal != "d":
             via(1, point.x, point.y, self.nets[terminal])
@@ -373,15 +376,20 @@ pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None
                        [("core_n", "core_p"), ("inp", "inn")])
 switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify",
                                     "amplify_b", "tail_enable"])
-logic_channel = Channel("logic", ["tail_enable", "amplify_b", "outn", "outp", None, "lgn", None, ("core_p", "core_n"),
+logic_channel = Channel("logic", ["tail_enable", "amplify_b", "reset_b", "outn", "outp", None, "lgn", None, ("core_p", "core_n"),
                                   None, ("core_n", "core_p"), None, "lgp", None], [("lgn", "lgp")])
 output_channel = Channel("output", ["amplify", "tail_gate", "tail_enable", ("sense_n", "sense_p"), ("core_n", "core_p")])
 
 # tail
 ring_inner = RING
 tail_y = ring_inner + 1.02
-tail = Transistor("M11", -width("M11") / 2, tail_y, nets("tail_gate", "vss", "tail_mid"), drain_end="source")
-tail_channel.set_bottom(tail_y + finger("M11") + 0.78)
+# M11 upside down, so its source (tail_mid) and drain (tail) both rise to the tail channel; its gate
+# is taken at the far end, clear of the source strap
+tail = Transistor("M11", -width("M11") / 2, tail_y, nets("tail_gate", "tail_mid", "tail"), flip=True,
+                  drain_end="source", gate_far=True)
+tail.source_x = min(((strip.left + strip.right) / 2 for strip in tail.sources),
+                    key=lambda centre: abs(centre - (tail.drain_x - 1.3)))
+tail_channel.set_bottom(tail_y + finger("M11") + 0.92)
 
 # input pair, a common-centroid ABBA row with a dummy at each end and the tail switch M12 in the middle
 pair_y = tail_channel.top + 0.72
@@ -391,7 +399,7 @@ pair, pair_edge = halves([
     ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half, 0.6),
     ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1, 0.6),
 ], pair_y, width("M12") / 2 + 0.45)
-tail_switch = Transistor("M12", -width("M12") / 2, pair_y, nets("tail_enable", "tail_mid", "tail"), drain_end="source")
+tail_switch = Transistor("M12", -width("M12") / 2, pair_y, nets("tail_enable", "vss", "tail_mid"), drain_end="source")
 pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
 pair_channel.set_bottom(pair_top + 0.3)
 
@@ -457,21 +465,25 @@ def standard_cell(name):
     return cell, cell.dbbox_per_layer(layout.layer(189, 4))
 
 
-PINS = {"sg13g2_xnor2_1": {"A": (1.9175, 1.7125), "B": (1.41, 1.7125), "Y": (2.835, 2.62)},
+PINS = {"sg13g2_xor2_1": {"A": (0.51, 1.69), "B": (2.255, 1.69), "X": (3.58, 2.6)},
+        "sg13g2_nor2b_1": {"A": (1.895, 1.685), "B_N": (0.445, 1.685), "Y": (1.895, 2.7)},
         "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6)}}
 logic_y = logic_channel.top + 0.5
-xnor, xnor_box = standard_cell("sg13g2_xnor2_1")
+xor, xor_box = standard_cell("sg13g2_xor2_1")
+nor, nor_box = standard_cell("sg13g2_nor2b_1")
 nand, nand_box = standard_cell("sg13g2_nand2_1")
+logic_edge = (2 * nand_box.width() + xor_box.width() + nor_box.width()) / 2
 gates = [
-    ("sg13g2_xnor2_1", place(xnor, xnor_box, -xnor_box.width() / 2, logic_y, flip=True),
-     {"A": "outp", "B": "outn", "Y": "tail_enable"}),
-    ("sg13g2_nand2_1", place(nand, nand_box, -xnor_box.width() / 2 - nand_box.width(), logic_y, flip=True),
+    ("sg13g2_nand2_1", place(nand, nand_box, -logic_edge, logic_y, flip=True),
      {"A": "sense_n", "B": "amplify_b", "Y": "outn"}),
-    ("sg13g2_nand2_1", place(nand, nand_box, xnor_box.width() / 2, logic_y, mirror=True, flip=True),
+    ("sg13g2_xor2_1", place(xor, xor_box, -logic_edge + nand_box.width(), logic_y, flip=True),
+     {"A": "outp", "B": "outn", "X": "decided"}),
+    ("sg13g2_nor2b_1", place(nor, nor_box, logic_edge - nand_box.width() - nor_box.width(), logic_y, flip=True),
+     {"A": "decided", "B_N": "reset_b", "Y": "tail_enable"}),
+    ("sg13g2_nand2_1", place(nand, nand_box, logic_edge - nand_box.width(), logic_y, mirror=True, flip=True),
      {"A": "sense_p", "B": "amplify_b", "Y": "outp"}),
 ]
-logic_edge = xnor_box.width() / 2 + nand_box.width()
-logic_top = logic_y + xnor_box.height()
+logic_top = logic_y + nand_box.height()
 
 # The output stages sit beside their NAND gates, so sense_n and sense_p stay short. The pull-up
 # shares the standard cells' well and VDD rail, the NMOS face it upside down across a channel.
@@ -489,30 +501,8 @@ stage, stage_outer = halves([
 ], stage_y, stage_edge, flip=True)
 stage_top = stage_y + max(finger(name) for name in ["M16", "M18", "M20"]) + 0.62
 
-# C5 and C6 on Metal5 and TopMetal1, over the standard cells
-capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIZES['C5'][1]:g}u", "l": f"{SIZES['C5'][2]:g}u"})
-plate = capacitor.dbbox_per_layer(layer("Metal5"))
-bottom_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "Metal5",
-                                                            "vn_columns": 1, "vn_rows": 1})
-top_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal4", "t_layer": "TopMetal1",
-                                                         "vn_columns": 1, "vn_rows": 1})
-stack_box = top_stack.dbbox()
-cap_edge = 1.8
-cap_y = logic_y + 0.3
-middle = cap_y + plate.height() / 2
-capacitors = []
-for side, top_net, bottom_net in [(-1, "core_p", "lgn"), (1, "core_n", "lgp")]:
-    place(capacitor, plate, cap_edge if side > 0 else -cap_edge - plate.width(), cap_y, mirror=side > 0)
-    inner = cap_edge + 0.3
-    top.insert(pya.DCellInstArray(bottom_stack.cell_index(), pya.DTrans(pya.DVector(side * inner, middle))))
-    reach = cap_edge + plate.width() + 1.0 + stack_box.width() / 2
-    top.insert(pya.DCellInstArray(top_stack.cell_index(), pya.DTrans(pya.DVector(side * reach, middle))))
-    rect("TopMetal1", side * (cap_edge + 0.5), middle - stack_box.height() / 2, side * reach,
-         middle + stack_box.height() / 2)
-    capacitors.append((side, inner, reach, top_net, bottom_net))
-
 # substrate ring
-half_width = max(tail.box.right, pair_edge, reach + stack_box.width() / 2) + 1.0
+half_width = max(tail.box.right, pair_edge, stage_outer) + 1.0
 ring_top = max(logic_top, stage_top) + 0.6
 for left, bottom, right, top_ in [(-half_width - RING, 0, half_width + RING, RING),
                                   (-half_width - RING, ring_top, half_width + RING, ring_top + RING),
@@ -529,10 +519,9 @@ for left, bottom, right, top_ in [(-half_width - RING, 0, half_width + RING, RIN
             rect("Cont", (left + right) / 2 - 0.08, y, (left + right) / 2 + 0.08, y + 0.16)
 
 # wiring: gates and drains leave a normal row upwards, sources downwards
-bar = tail.bar("s")
-rect("Metal1", bar.left, RING - 0.1, bar.right, bar.bottom + 0.05, "vss")
 strap("tail_gate", tail.pad("g"), tail_channel)
-strap("tail_mid", tail.pad("d"), tail_channel)
+strap("tail", tail.pad("d"), tail_channel)
+strap("tail_mid", tail.pad("s"), tail_channel)
 
 for left, right in pair:
     for device in (left, right):
@@ -543,8 +532,8 @@ for left, right in pair:
         strap(device.nets["d"], device.pad("d"), pair_channel)
         strap("tail", device.pad("s"), tail_channel)
 strap("tail_enable", tail_switch.pad("g"), pair_channel)
-strap("tail_mid", tail_switch.pad("s"), tail_channel)
-strap("tail", tail_switch.pad("d"), tail_channel)
+strap("vss", tail_switch.pad("s"), tail_channel)
+strap("tail_mid", tail_switch.pad("d"), tail_channel)
 for x in (-half_width - RING / 2, half_width + RING / 2):
     y = tail_channel.land("vss", x)
     via(1, x, y, "vss")
@@ -575,7 +564,18 @@ for name, trans, pins in gates:
     for pin, net in pins.items():
         point = trans * pya.DPoint(*PINS[name][pin])
         via(1, point.x, point.y, net)
+        if net == "decided":
+            continue
         strap(net, point, output_channel if net.startswith("sense") else logic_channel)
+
+# decided, from the XOR over the NOR's B_N pin to its A pin
+ends = [trans * pya.DPoint(*PINS[name][pin]) for name, trans, pins in gates for pin, net in pins.items()
+        if net == "decided"]
+over = max(end.y for end in ends) + 0.5
+for end in ends:
+    rect("Metal2", end.x - STRAP / 2, end.y, end.x + STRAP / 2, over, "decided")
+rect("Metal2", min(end.x for end in ends) - STRAP / 2, over - STRAP / 2, max(end.x for end in ends) + STRAP / 2,
+     over + STRAP / 2, "decided")
 
 for left, right in pull_ups:
     for device in (left, right):
@@ -619,14 +619,9 @@ for net, x, channels in [
         # tail_enable rises past the twisted core tracks of the logic channel away from the centre
         ("tail_enable", 0, [pair_channel, switch_channel]),
         ("tail_enable", 3.85, [switch_channel, logic_channel, output_channel]),
-        ("tail_gate", -7.5, [tail_channel, output_channel])]:
+        ("tail_gate", 7.5, [tail_channel, output_channel]),
+        ("reset_b", -3.85, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
-
-for side, inner, reach, top_net, bottom_net in capacitors:
-    for net, x in [(bottom_net, side * inner), (top_net, side * reach)]:
-        y = logic_channel.land(net, x)
-        rect("Metal4", x - PAD / 2, y, x + PAD / 2, middle, net)
-        via(3, x, y, net)
 
 for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel):
     channel.draw()
