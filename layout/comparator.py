@@ -105,9 +105,10 @@ class Transistor:
     """
 
     def __init__(self, name, x, y, nets, mirror=False, flip=False, fingers=None, dummy=False, share=1,
-                 drain_end="gate", gate_far=False):
+                 drain_end="gate", gate_far=False, drain_aim=None):
         kind, w, l, ng = SIZES[name]
         self.drain_end, self.gate_far = drain_end, gate_far
+        self.drain_aim = drain_aim
         if fingers:
             w, ng = w * fingers / ng, fingers
         w *= share
@@ -117,6 +118,8 @@ class Transistor:
         self.width, self.height = activ.width(), activ.height()
         self.trans = place(cell, activ, x, y, mirror, flip)
         self.box = activ.transformed(self.trans)
+        if self.drain_aim is None:
+            self.drain_aim = self.box.center().x
 
         strips = pya.Region(cell.begin_shapes_rec(layer("Metal1"))).merged()
         strips = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in strips.each()), key=lambda box: box.left)
@@ -170,7 +173,7 @@ class Transistor:
             self.shape("Via1", centre - VIA / 2, middle - VIA / 2, centre + VIA / 2, middle + VIA / 2)
             self.shape("Metal1", centre - 0.17, middle - PAD / 2, centre + 0.17, middle + PAD / 2, net)
         self.shape("Metal2", centres[0] - PAD / 2, middle - PAD / 2, centres[-1] + PAD / 2, middle + PAD / 2, net)
-        self.drain_x = min(centres, key=lambda centre: abs(centre - self.width / 2))
+        self.drain_x = min(centres, key=lambda centre: abs((self.trans * pya.DPoint(centre, 0)).x - self.drain_aim))
 
     def pad(self, terminal):
         """Where a strap starts: a via on the gate or source bar, or the drain bar."""
@@ -348,10 +351,11 @@ def halves(entries, y, start, flip=False):
         size = width(name, fingers)
         dummy = left_nets["d"] == left_nets["s"]
         end = "source" if name in DRAINS_DOWN else "gate"
+        aim = 0 if name in ("M1", "M2") else None
         placed.append((Transistor(name, -edge - size, y, left_nets, flip=flip, fingers=fingers, dummy=dummy,
-                                  drain_end=end),
+                                  drain_end=end, drain_aim=aim),
                        Transistor(name, edge, y, right_nets, mirror=True, flip=flip, fingers=fingers, dummy=dummy,
-                                  drain_end=end)))
+                                  drain_end=end, drain_aim=aim)))
         edge += size
     return placed, edge
 
@@ -372,13 +376,13 @@ def top_aligned(name, top_):
 tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
 # Empty tracks keep core_n from core_p, and each core node from the load gate that swings against it
 # while regenerating, since coupling between those counts twice.
-pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, "core_p", None, "inn"],
+pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, None, "core_p", None, "inn"],
                        [("core_n", "core_p"), ("inp", "inn")])
 switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify",
-                                    "amplify_b", "tail_enable"])
+                                    "amplify_b"])
 logic_channel = Channel("logic", ["tail_enable", "amplify_b", "reset_b", "outn", "outp", None, "lgn", None, ("core_p", "core_n"),
                                   None, ("core_n", "core_p"), None, "lgp", None], [("lgn", "lgp")])
-output_channel = Channel("output", ["amplify", "tail_gate", "tail_enable", ("sense_n", "sense_p"), ("core_n", "core_p")])
+output_channel = Channel("output", ["tail_enable", "tail_gate", "amplify", None, ("sense_n", "sense_p")])
 
 # tail
 ring_inner = RING
@@ -579,7 +583,7 @@ rect("Metal2", min(end.x for end in ends) - STRAP / 2, over - STRAP / 2, max(end
 
 for left, right in pull_ups:
     for device in (left, right):
-        strap(device.nets["g"], device.pad("g"), output_channel)
+        strap(device.nets["g"], device.pad("g"), logic_channel)
         strap(device.nets["d"], device.pad("d"), output_channel)
 
 # the upside-down output NMOS: gates and the sense drains down, sources up to the ring or to sink
@@ -608,17 +612,16 @@ rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
 
 # vertical lines on Metal4 between the channels
 for net, x, channels in [
-        ("core_n", -2.7, [pair_channel, switch_channel, logic_channel, output_channel]),
-        ("core_p", 2.7, [pair_channel, switch_channel, logic_channel, output_channel]),
+        ("core_n", -2.7, [pair_channel, switch_channel, logic_channel]),
+        ("core_p", 2.7, [pair_channel, switch_channel, logic_channel]),
         ("amplify", -3.3, [switch_channel, output_channel]),
         ("amplify", 3.3, [switch_channel, output_channel]),
         ("lgn", -1.6, [switch_channel, logic_channel]),
         ("lgp", 1.6, [switch_channel, logic_channel]),
         ("amplify_b", -4.4, [switch_channel, logic_channel]),
         ("amplify_b", 4.4, [switch_channel, logic_channel]),
-        # tail_enable rises past the twisted core tracks of the logic channel away from the centre
-        ("tail_enable", 0, [pair_channel, switch_channel]),
-        ("tail_enable", 3.85, [switch_channel, logic_channel, output_channel]),
+        # tail_enable passes the twisted core tracks of the logic channel away from the centre
+        ("tail_enable", 5.95, [pair_channel, logic_channel, output_channel]),
         ("tail_gate", 7.5, [tail_channel, output_channel]),
         ("reset_b", -3.85, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
