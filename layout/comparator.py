@@ -36,7 +36,7 @@ SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
 VIA = 0.19
 PAD = 0.29
 STRAP = 0.2
-TRACK = 0.3
+TRACK = 0.2
 PITCH = 0.64
 CROSS = 0.35
 RING = 0.8
@@ -257,6 +257,13 @@ class Channel:
             y = self.y(net)
             grow = max(0, 0.6 - (right - left + PAD)) / 2
             rect("Metal3", left - PAD / 2 - grow, y - TRACK / 2, right + PAD / 2 + grow, y + TRACK / 2, net)
+        # via pads closer than the Metal3 space would leave a notch in the narrower track, so they are joined
+        for net, xs in self.landings.items():
+            xs = sorted(set(xs))
+            for first, second in zip(xs, xs[1:]):
+                if second - first < PAD + 0.21 and self.slot(net, first) == self.slot(net, second):
+                    y = self.y(net, first)
+                    rect("Metal3", first, y - PAD / 2, second, y + PAD / 2, net)
         if twisted:
             self.draw_twist(twisted)
 
@@ -378,11 +385,12 @@ tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
 # while regenerating, since coupling between those counts twice.
 pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, None, "core_p", None, "inn"],
                        [("core_n", "core_p"), ("inp", "inn")])
-switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("lgn", "lgp"), "amplify",
-                                    "amplify_b"])
-logic_channel = Channel("logic", ["tail_enable", "amplify_b", "reset_b", "outn", "outp", None, "lgn", None, ("core_p", "core_n"),
-                                  None, ("core_n", "core_p"), None, "lgp", None], [("lgn", "lgp")])
-output_channel = Channel("output", ["tail_enable", "tail_gate", "amplify", None, ("sense_n", "sense_p")])
+switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("load_gate_n", "load_gate_p"), "amplify",
+                                    None, "amplify_b"])
+logic_channel = Channel("logic", ["tail_enable", "outn", "amplify_b", "outp", "reset_b", None, "load_gate_n", None,
+                                  ("core_p", "core_n"), None, ("core_n", "core_p"), None, "load_gate_p", None],
+                        [("load_gate_n", "load_gate_p"), ("outn", "outp")])
+output_channel = Channel("output", [("sink_n_on", "sink_p_on"), "amplify", None, "tail_gate", ("sense_n", "sense_p")])
 
 # tail
 ring_inner = RING
@@ -410,8 +418,8 @@ pair_channel.set_bottom(pair_top + 0.3)
 # switches of the diode and cross-coupled connections
 switch_y = pair_channel.top + 0.72
 switches, switch_edge = halves([
-    ("M3", nets("amplify", "core_n", "lgn"), nets("amplify", "core_p", "lgp"), None, 0),
-    ("M5", nets("amplify_b", "core_p", "lgn"), nets("amplify_b", "core_n", "lgp"), None, 0.95),
+    ("M3", nets("amplify", "core_n", "load_gate_n"), nets("amplify", "core_p", "load_gate_p"), None, 0),
+    ("M5", nets("amplify_b", "core_p", "load_gate_n"), nets("amplify_b", "core_n", "load_gate_p"), None, 0.95),
 ], switch_y, 1.0)
 switch_names = ["M3", "M5"]
 switch_top = switch_y + max(finger(name) for name in switch_names) + 0.48
@@ -423,7 +431,7 @@ pmos_top = switch_channel.top + 0.58 + max(finger(name) for name in pmos_names)
 # M9 and M10 join the two sides, so each is drawn as two mirrored halves with source and drain swapped
 equalizers = []
 edge = 0.4
-for name, near, far in [("M10", "lgn", "lgp"), ("M9", "core_n", "core_p")]:
+for name, near, far in [("M10", "load_gate_n", "load_gate_p"), ("M9", "core_n", "core_p")]:
     y = top_aligned(name, pmos_top)
     size = width(name, share=0.5)
     equalizers += [Transistor(name, -edge - size, y, nets("reset_b", far, near), flip=True, share=0.5),
@@ -432,9 +440,9 @@ for name, near, far in [("M10", "lgn", "lgp"), ("M9", "core_n", "core_p")]:
 loads = []
 edge += 0.3
 for name, left_nets, right_nets, gap in [
-        ("M3b", nets("amplify_b", "core_n", "lgn"), nets("amplify_b", "core_p", "lgp"), 0.9),
-        ("M5b", nets("amplify", "core_p", "lgn"), nets("amplify", "core_n", "lgp"), 0.9),
-        ("M7", nets("lgn", "vdd", "core_n"), nets("lgp", "vdd", "core_p"), 0.9)]:
+        ("M3b", nets("amplify_b", "core_n", "load_gate_n"), nets("amplify_b", "core_p", "load_gate_p"), 0.9),
+        ("M5b", nets("amplify", "core_p", "load_gate_n"), nets("amplify", "core_n", "load_gate_p"), 0.9),
+        ("M7", nets("load_gate_n", "vdd", "core_n"), nets("load_gate_p", "vdd", "core_p"), 0.9)]:
     size = width(name)
     y = top_aligned(name, pmos_top)
     loads.append((Transistor(name, -edge - size, y, left_nets, flip=True),
@@ -471,19 +479,26 @@ def standard_cell(name):
 
 PINS = {"sg13g2_xor2_1": {"A": (0.51, 1.69), "B": (2.255, 1.69), "X": (3.58, 2.6)},
         "sg13g2_nor2b_1": {"A": (1.895, 1.685), "B_N": (0.445, 1.685), "Y": (1.895, 2.7)},
-        "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6)}}
+        "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6)},
+        "sg13g2_nand2b_1": {"A_N": (0.45, 1.685), "B": (1.02, 1.685), "Y": (1.95, 0.96)}}
 logic_y = logic_channel.top + 0.5
 xor, xor_box = standard_cell("sg13g2_xor2_1")
 nor, nor_box = standard_cell("sg13g2_nor2b_1")
 nand, nand_box = standard_cell("sg13g2_nand2_1")
-logic_edge = (2 * nand_box.width() + xor_box.width() + nor_box.width()) / 2
+cut, cut_box = standard_cell("sg13g2_nand2b_1")
+logic_edge = (2 * nand_box.width() + 2 * cut_box.width() + xor_box.width() + nor_box.width()) / 2
+inner_edge = logic_edge - nand_box.width() - cut_box.width()
 gates = [
     ("sg13g2_nand2_1", place(nand, nand_box, -logic_edge, logic_y, flip=True),
      {"A": "sense_n", "B": "amplify_b", "Y": "outn"}),
-    ("sg13g2_xor2_1", place(xor, xor_box, -logic_edge + nand_box.width(), logic_y, flip=True),
+    ("sg13g2_nand2b_1", place(cut, cut_box, -logic_edge + nand_box.width(), logic_y, flip=True),
+     {"A_N": "outn", "B": "outp", "Y": "sink_n_on"}),
+    ("sg13g2_xor2_1", place(xor, xor_box, -inner_edge, logic_y, flip=True),
      {"A": "outp", "B": "outn", "X": "decided"}),
-    ("sg13g2_nor2b_1", place(nor, nor_box, logic_edge - nand_box.width() - nor_box.width(), logic_y, flip=True),
+    ("sg13g2_nor2b_1", place(nor, nor_box, inner_edge - nor_box.width(), logic_y, flip=True),
      {"A": "decided", "B_N": "reset_b", "Y": "tail_enable"}),
+    ("sg13g2_nand2b_1", place(cut, cut_box, inner_edge, logic_y, mirror=True, flip=True),
+     {"A_N": "outp", "B": "outn", "Y": "sink_p_on"}),
     ("sg13g2_nand2_1", place(nand, nand_box, logic_edge - nand_box.width(), logic_y, mirror=True, flip=True),
      {"A": "sense_p", "B": "amplify_b", "Y": "outp"}),
 ]
@@ -501,7 +516,7 @@ stage_y = output_channel.top + 0.58
 stage, stage_outer = halves([
     ("M18", nets("amplify", "vss", "sense_n"), nets("amplify", "vss", "sense_p"), None, 0),
     ("M16", nets("tail_gate", "sink_n", "sense_n"), nets("tail_gate", "sink_p", "sense_p"), None, 0.7),
-    ("M20", nets("tail_enable", "vss", "sink_n"), nets("tail_enable", "vss", "sink_p"), None, 0.9),
+    ("M20", nets("sink_n_on", "vss", "sink_n"), nets("sink_p_on", "vss", "sink_p"), None, 0.9),
 ], stage_y, stage_edge, flip=True)
 stage_top = stage_y + max(finger(name) for name in ["M16", "M18", "M20"]) + 0.62
 
@@ -570,7 +585,7 @@ for name, trans, pins in gates:
         via(1, point.x, point.y, net)
         if net == "decided":
             continue
-        strap(net, point, output_channel if net.startswith("sense") else logic_channel)
+        strap(net, point, output_channel if net.startswith(("sense", "sink")) else logic_channel)
 
 # decided, from the XOR over the NOR's B_N pin to its A pin
 ends = [trans * pya.DPoint(*PINS[name][pin]) for name, trans, pins in gates for pin, net in pins.items()
@@ -586,6 +601,8 @@ for left, right in pull_ups:
         strap(device.nets["g"], device.pad("g"), logic_channel)
         strap(device.nets["d"], device.pad("d"), output_channel)
 
+sink_points = {}
+
 # the upside-down output NMOS: gates and the sense drains down, sources up to the ring or to sink
 for left, right in stage:
     for device in (left, right):
@@ -599,6 +616,7 @@ for left, right in stage:
         if sink.nets["s"].startswith("sink"):
             start, end = sink.pad("s"), ground.pad("d")
             net = sink.nets["s"]
+            sink_points[net] = end
             rect("Metal2", start.x - PAD / 2, min(start.y, end.y), start.x + PAD / 2, max(start.y, end.y) + PAD / 2, net)
             rect("Metal2", min(start.x, end.x) - PAD / 2, end.y - PAD / 2, max(start.x, end.x) + PAD / 2, end.y + PAD / 2,
                  net)
@@ -614,16 +632,18 @@ rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
 for net, x, channels in [
         ("core_n", -2.7, [pair_channel, switch_channel, logic_channel]),
         ("core_p", 2.7, [pair_channel, switch_channel, logic_channel]),
-        ("amplify", -3.3, [switch_channel, output_channel]),
-        ("amplify", 3.3, [switch_channel, output_channel]),
-        ("lgn", -1.6, [switch_channel, logic_channel]),
-        ("lgp", 1.6, [switch_channel, logic_channel]),
+        ("amplify", -3.5, [switch_channel, output_channel]),
+        ("amplify", 3.5, [switch_channel, output_channel]),
+        ("load_gate_n", -1.6, [switch_channel, logic_channel]),
+        ("load_gate_p", 1.6, [switch_channel, logic_channel]),
         ("amplify_b", -4.4, [switch_channel, logic_channel]),
         ("amplify_b", 4.4, [switch_channel, logic_channel]),
         # tail_enable passes the twisted core tracks of the logic channel away from the centre
-        ("tail_enable", 5.95, [pair_channel, logic_channel, output_channel]),
+        ("tail_enable", -6.0, [pair_channel, logic_channel]),
+        ("tail_enable", 6.0, [pair_channel, logic_channel]),
         ("tail_gate", 7.5, [tail_channel, output_channel]),
-        ("reset_b", -3.85, [switch_channel, logic_channel])]:
+        ("reset_b", -5.2, [switch_channel, logic_channel]),
+        ("reset_b", 5.2, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
 
 for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel):
@@ -637,6 +657,15 @@ for net, channel in [("inp", pair_channel), ("inn", pair_channel), ("tail_gate",
     xs = sorted(channel.landings[net])
     top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, xs[len(xs) // 2], channel.y(net)))
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vdd", 0, (tap_bottom + tap_top) / 2))
+
+# Inner nets that the benches probe are labelled too, so the extracted netlist keeps their names.
+for net, channel in [("core_n", switch_channel), ("core_p", switch_channel), ("load_gate_n", switch_channel),
+                     ("load_gate_p", switch_channel), ("tail", tail_channel), ("sense_n", output_channel),
+                     ("sense_p", output_channel)]:
+    xs = sorted(channel.landings[net])
+    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, xs[len(xs) // 2], channel.y(net, xs[0])))
+for net, point in sink_points.items():
+    top.shapes(layout.layer(LAYERS["Metal2"], 25)).insert(pya.DText(net, point.x, point.y))
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vss", 0, RING / 2))
 
 os.makedirs(os.path.dirname(os.path.abspath(OUTPUT)), exist_ok=True)
