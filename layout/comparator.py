@@ -261,38 +261,39 @@ class Channel:
         for net, xs in self.landings.items():
             xs = sorted(set(xs))
             for first, second in zip(xs, xs[1:]):
-                if second - first < PAD + 0.21 and self.slot(net, first) == self.slot(net, second):
+                if 0.01 < second - first < PAD + 0.21 and self.slot(net, first) == self.slot(net, second):
                     y = self.y(net, first)
                     rect("Metal3", first, y - PAD / 2, second, y + PAD / 2, net)
         if twisted:
             self.draw_twist(twisted)
 
     def draw_twist(self, nets):
-        outer = max(abs(x) for net in nets for x in self.landings[net]) + PAD / 2
         for net in nets:
             left_slot, right_slot = self.slot(net, -1), self.slot(net, 1)
             y_left, y_right = self.level(left_slot), self.level(right_slot)
             lefts = [x for x in self.landings[net] if x < 0]
             rights = [x for x in self.landings[net] if x >= 0]
+            # each side ends at its own last landing, so the two nets stay equal only if their landings mirror
+            left_end, right_end = min(lefts) - PAD / 2, max(rights) + PAD / 2
             if left_slot < right_slot:
                 reach = -CROSS
                 if any(x > reach - PAD / 2 for x in lefts):
                     raise ValueError(f"{net} lands inside its jog in channel {self.name}")
-                rect("Metal3", -outer, y_left - TRACK / 2, reach + TRACK / 2, y_left + TRACK / 2, net)
+                rect("Metal3", left_end, y_left - TRACK / 2, reach + TRACK / 2, y_left + TRACK / 2, net)
                 rect("Metal3", reach - TRACK / 2, y_right - TRACK / 2, reach + TRACK / 2, y_left + TRACK / 2, net)
-                rect("Metal3", reach - TRACK / 2, y_right - TRACK / 2, outer, y_right + TRACK / 2, net)
+                rect("Metal3", reach - TRACK / 2, y_right - TRACK / 2, right_end, y_right + TRACK / 2, net)
             else:
                 reach = 3 * CROSS
                 if any(x > -reach - PAD for x in lefts) or any(x < reach + PAD for x in rights):
                     raise ValueError(f"{net} lands inside its bridge in channel {self.name}")
                 middle = (y_left + y_right) / 2
-                rect("Metal3", -outer, y_left - TRACK / 2, -reach, y_left + TRACK / 2, net)
+                rect("Metal3", left_end, y_left - TRACK / 2, -reach, y_left + TRACK / 2, net)
                 via(3, -reach, y_left, net)
                 rect("Metal4", -reach - STRAP / 2, y_left, -reach + STRAP / 2, middle, net)
                 rect("Metal4", -reach - STRAP / 2, middle - STRAP / 2, reach + STRAP / 2, middle + STRAP / 2, net)
                 rect("Metal4", reach - STRAP / 2, middle, reach + STRAP / 2, y_right, net)
                 via(3, reach, y_right, net)
-                rect("Metal3", reach, y_right - TRACK / 2, outer, y_right + TRACK / 2, net)
+                rect("Metal3", reach, y_right - TRACK / 2, right_end, y_right + TRACK / 2, net)
 
 
 def strap(net, start, channel):
@@ -368,7 +369,7 @@ def halves(entries, y, start, flip=False):
 
 
 # drains taken near the source bar
-DRAINS_DOWN = {"M20"}
+DRAINS_DOWN = {"M12", "M16", "M18", "M20"}
 
 
 def nets(gate, source, drain):
@@ -387,10 +388,10 @@ pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None
                        [("core_n", "core_p"), ("inp", "inn")])
 switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("load_gate_n", "load_gate_p"), "amplify",
                                     None, "amplify_b"])
-logic_channel = Channel("logic", ["tail_enable", "outn", "amplify_b", "outp", "reset_b", None, "load_gate_n", None,
-                                  ("core_p", "core_n"), None, ("core_n", "core_p"), None, "load_gate_p", None],
-                        [("load_gate_n", "load_gate_p"), ("outn", "outp")])
-output_channel = Channel("output", [("sink_n_on", "sink_p_on"), "amplify", None, "tail_gate", ("sense_n", "sense_p")])
+logic_channel = Channel("logic", [("outn", "outp"), None, ("outp", "outn"), None, "reset_b", "amplify_b", "tail_enable", None, ("core_p", "core_n"),
+                                  None, None, ("core_n", "core_p"), None])
+output_channel = Channel("output", [("sense_n", "sense_p")])
+top_channel = Channel("top", ["tail_gate", ("sink_n_on", "sink_p_on"), None, "amplify"])
 
 # tail
 ring_inner = RING
@@ -403,15 +404,17 @@ tail.source_x = min(((strip.left + strip.right) / 2 for strip in tail.sources),
                     key=lambda centre: abs(centre - (tail.drain_x - 1.3)))
 tail_channel.set_bottom(tail_y + finger("M11") + 0.92)
 
-# input pair, a common-centroid ABBA row with a dummy at each end and the tail switch M12 in the middle
+# Input pair, a common-centroid ABBA row with a dummy at each end. The tail switch M12 is split into
+# two halves beyond the dummies, because in the middle its gate sat next to the inner M2 drains only,
+# and the rising tail_enable kicked core_p by about a millivolt more than core_n.
 pair_y = tail_channel.top + 0.72
 half = SIZES["M1"][3] // 2
 pair, pair_edge = halves([
     ("M2", nets("inn", "tail", "core_p"), nets("inn", "tail", "core_p"), half, 0),
     ("M1", nets("inp", "tail", "core_n"), nets("inp", "tail", "core_n"), half, 0.6),
     ("M1", nets("vss", "vss", "vss"), nets("vss", "vss", "vss"), 1, 0.6),
-], pair_y, width("M12") / 2 + 0.45)
-tail_switch = Transistor("M12", -width("M12") / 2, pair_y, nets("tail_enable", "vss", "tail_mid"), drain_end="source")
+    ("M12", nets("tail_enable", "vss", "tail_mid"), nets("tail_enable", "vss", "tail_mid"), 1, 0.8),
+], pair_y, 0.45)
 pair_top = pair_y + max(finger("M1"), finger("M12")) + 0.48
 pair_channel.set_bottom(pair_top + 0.3)
 
@@ -428,10 +431,30 @@ switch_channel.set_bottom(switch_top + 0.3)
 # PMOS row, upside down so the sources face the well tap
 pmos_names = ["M7", "M3b", "M5b", "M9", "M10"]
 pmos_top = switch_channel.top + 0.58 + max(finger(name) for name in pmos_names)
-# M9 and M10 join the two sides, so each is drawn as two mirrored halves with source and drain swapped
+# M10 sits alone in the middle with load_gate_n on its left strip and load_gate_p on its right, so
+# the load gates never leave the switch channel. Its gate is taken at both ends of the gate bar.
+size = width("M10")
+middle = Transistor("M10", -size / 2, top_aligned("M10", pmos_top), nets("reset_b", "load_gate_n", "load_gate_p"),
+                    flip=True)
+middle_pads = []
+for strip, net in [(middle.sources[0], "load_gate_n"), (middle.drains[0], "load_gate_p")]:
+    centre = (strip.left + strip.right) / 2
+    middle.shape("Via1", centre - VIA / 2, middle.drain_y - VIA / 2, centre + VIA / 2, middle.drain_y + VIA / 2)
+    middle.shape("Metal1", centre - 0.105, middle.drain_y - PAD / 2, centre + 0.105, middle.drain_y + PAD / 2, net)
+    middle.shape("Metal2", centre - PAD / 2, middle.drain_y - PAD / 2, centre + PAD / 2, middle.drain_y + PAD / 2, net)
+    middle_pads.append((net, middle.trans * pya.DPoint(centre, middle.drain_y)))
+GATE_REACH = 0.75
+bar = middle.gate_bar
+rect("Metal1", -GATE_REACH - PAD / 2, bar.bottom, GATE_REACH + PAD / 2, bar.top, "reset_b")
+for x in (-GATE_REACH, GATE_REACH):
+    via(1, x, bar.center().y, "reset_b")
+    middle_pads.append(("reset_b", pya.DPoint(x, bar.center().y)))
+
+# M9 joins the core nodes, which must reach the logic channel anyway, so it is drawn as two mirrored
+# halves with source and drain swapped
 equalizers = []
-edge = 0.4
-for name, near, far in [("M10", "load_gate_n", "load_gate_p"), ("M9", "core_n", "core_p")]:
+edge = size / 2 + 1.0
+for name, near, far in [("M9", "core_n", "core_p")]:
     y = top_aligned(name, pmos_top)
     size = width(name, share=0.5)
     equalizers += [Transistor(name, -edge - size, y, nets("reset_b", far, near), flip=True, share=0.5),
@@ -489,7 +512,7 @@ cut, cut_box = standard_cell("sg13g2_nand2b_1")
 logic_edge = (2 * nand_box.width() + 2 * cut_box.width() + xor_box.width() + nor_box.width()) / 2
 inner_edge = logic_edge - nand_box.width() - cut_box.width()
 gates = [
-    ("sg13g2_nand2_1", place(nand, nand_box, -logic_edge, logic_y, flip=True),
+    ("sg13g2_nand2_1", place(nand, nand_box, -logic_edge, logic_y, mirror=True, flip=True),
      {"A": "sense_n", "B": "amplify_b", "Y": "outn"}),
     ("sg13g2_nand2b_1", place(cut, cut_box, -logic_edge + nand_box.width(), logic_y, flip=True),
      {"A_N": "outn", "B": "outp", "Y": "sink_n_on"}),
@@ -499,26 +522,29 @@ gates = [
      {"A": "decided", "B_N": "reset_b", "Y": "tail_enable"}),
     ("sg13g2_nand2b_1", place(cut, cut_box, inner_edge, logic_y, mirror=True, flip=True),
      {"A_N": "outp", "B": "outn", "Y": "sink_p_on"}),
-    ("sg13g2_nand2_1", place(nand, nand_box, logic_edge - nand_box.width(), logic_y, mirror=True, flip=True),
+    ("sg13g2_nand2_1", place(nand, nand_box, logic_edge - nand_box.width(), logic_y, flip=True),
      {"A": "sense_p", "B": "amplify_b", "Y": "outp"}),
 ]
 logic_top = logic_y + nand_box.height()
 
-# The output stages sit beside their NAND gates, so sense_n and sense_p stay short. The pull-up
-# shares the standard cells' well and VDD rail, the NMOS face it upside down across a channel.
+# The output stages sit beside their NAND gates, whose A pins face them, so sense_n and sense_p stay
+# short: the decision time at ss_cold grows by about 0.05 ns for each 0.5 fF on a sense node. The
+# pull-up shares the standard cells' well and VDD rail. The NMOS sit above it with their drains down
+# to a channel of the sense nodes alone, and their gates up to a channel under the ring.
 stage_edge = logic_edge + 0.6
 pull_ups = halves([("M15", nets("core_n", "vdd", "sense_n"), nets("core_p", "vdd", "sense_p"), None, 0)],
                   logic_y + 0.45, stage_edge)[0]
 rect("NWell", -stage_edge - width("M15") - 0.6, logic_y - 0.39, -logic_edge, logic_y + 2.03)
 rect("NWell", logic_edge, logic_y - 0.39, stage_edge + width("M15") + 0.6, logic_y + 2.03)
 output_channel.set_bottom(logic_y + 0.45 + finger("M15") + 0.78)
-stage_y = output_channel.top + 0.58
+stage_y = output_channel.top + 0.85
 stage, stage_outer = halves([
     ("M18", nets("amplify", "vss", "sense_n"), nets("amplify", "vss", "sense_p"), None, 0),
-    ("M16", nets("tail_gate", "sink_n", "sense_n"), nets("tail_gate", "sink_p", "sense_p"), None, 0.7),
+    ("M16", nets("tail_gate", "sink_n", "sense_n"), nets("tail_gate", "sink_p", "sense_p"), None, 0.9),
     ("M20", nets("sink_n_on", "vss", "sink_n"), nets("sink_p_on", "vss", "sink_p"), None, 0.9),
-], stage_y, stage_edge, flip=True)
-stage_top = stage_y + max(finger(name) for name in ["M16", "M18", "M20"]) + 0.62
+], stage_y, stage_edge)
+top_channel.set_bottom(stage_y + max(finger(name) for name in ["M16", "M18", "M20"]) + 0.78)
+stage_top = top_channel.top
 
 # substrate ring
 half_width = max(tail.box.right, pair_edge, stage_outer) + 1.0
@@ -547,12 +573,14 @@ for left, right in pair:
         if device.dummy:
             strap("vss", device.pad("s"), tail_channel)
             continue
+        if device.name == "M12":
+            strap("tail_enable", device.pad("g"), pair_channel)
+            strap("vss", device.pad("s"), tail_channel)
+            strap("tail_mid", device.pad("d"), tail_channel)
+            continue
         strap(device.nets["g"], device.pad("g"), pair_channel)
         strap(device.nets["d"], device.pad("d"), pair_channel)
         strap("tail", device.pad("s"), tail_channel)
-strap("tail_enable", tail_switch.pad("g"), pair_channel)
-strap("vss", tail_switch.pad("s"), tail_channel)
-strap("tail_mid", tail_switch.pad("d"), tail_channel)
 for x in (-half_width - RING / 2, half_width + RING / 2):
     y = tail_channel.land("vss", x)
     via(1, x, y, "vss")
@@ -573,6 +601,8 @@ for left, right in switches:
             strap(device.nets["s"], device.pad("s"), pair_channel)
 
 # the upside-down PMOS row: gates and drains down, sources up
+for net, point in middle_pads:
+    strap(net, point, switch_channel)
 for device in equalizers + [device for pair_ in loads for device in pair_]:
     strap(device.nets["g"], device.pad("g"), switch_channel)
     strap(device.nets["d"], device.pad("d"), switch_channel)
@@ -585,7 +615,8 @@ for name, trans, pins in gates:
         via(1, point.x, point.y, net)
         if net == "decided":
             continue
-        strap(net, point, output_channel if net.startswith(("sense", "sink")) else logic_channel)
+        channel = output_channel if net.startswith("sense") else top_channel if net.startswith("sink") else logic_channel
+        strap(net, point, channel)
 
 # decided, from the XOR over the NOR's B_N pin to its A pin
 ends = [trans * pya.DPoint(*PINS[name][pin]) for name, trans, pins in gates for pin, net in pins.items()
@@ -603,23 +634,28 @@ for left, right in pull_ups:
 
 sink_points = {}
 
-# the upside-down output NMOS: gates and the sense drains down, sources up to the ring or to sink
+# the output NMOS: gates up, sense drains down, the sources of M18 in to the standard cells' VSS
+# and those of M20 out to the ring
+(reset_left, reset_right), (sink_left, sink_right), (ground_left, ground_right) = stage
 for left, right in stage:
     for device in (left, right):
-        strap(device.nets["g"], device.pad("g"), output_channel)
+        strap(device.nets["g"], device.pad("g"), top_channel)
         if device.nets["d"].startswith("sense"):
             strap(device.nets["d"], device.pad("d"), output_channel)
-        if device.nets["s"] == "vss":
-            bar = device.bar("s")
-            rect("Metal1", bar.left, bar.bottom, bar.right, ring_top + 0.1, "vss")
-    for sink, ground in [(left, stage[-1][0]), (right, stage[-1][1])]:
-        if sink.nets["s"].startswith("sink"):
-            start, end = sink.pad("s"), ground.pad("d")
-            net = sink.nets["s"]
-            sink_points[net] = end
-            rect("Metal2", start.x - PAD / 2, min(start.y, end.y), start.x + PAD / 2, max(start.y, end.y) + PAD / 2, net)
-            rect("Metal2", min(start.x, end.x) - PAD / 2, end.y - PAD / 2, max(start.x, end.x) + PAD / 2, end.y + PAD / 2,
-                 net)
+bar = ground_left.bar("s")
+rect("Metal1", -half_width - 0.1, bar.bottom, bar.right, bar.top, "vss")
+bar = ground_right.bar("s")
+rect("Metal1", bar.left, bar.bottom, half_width + 0.1, bar.top, "vss")
+bar = reset_left.bar("s")
+rect("Metal1", bar.left, bar.bottom, -logic_edge + 0.1, bar.top, "vss")
+bar = reset_right.bar("s")
+rect("Metal1", logic_edge - 0.1, bar.bottom, bar.right, bar.top, "vss")
+for sink, ground in [(sink_left, ground_left), (sink_right, ground_right)]:
+    start, end = sink.pad("s"), ground.pad("d")
+    net = sink.nets["s"]
+    sink_points[net] = end
+    rect("Metal2", start.x - PAD / 2, min(start.y, end.y), start.x + PAD / 2, max(start.y, end.y) + PAD / 2, net)
+    rect("Metal2", min(start.x, end.x) - PAD / 2, end.y - PAD / 2, max(start.x, end.x) + PAD / 2, end.y + PAD / 2, net)
 
 # supplies of the standard cells
 rail = 0.22
@@ -632,21 +668,20 @@ rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
 for net, x, channels in [
         ("core_n", -2.7, [pair_channel, switch_channel, logic_channel]),
         ("core_p", 2.7, [pair_channel, switch_channel, logic_channel]),
-        ("amplify", -3.5, [switch_channel, output_channel]),
-        ("amplify", 3.5, [switch_channel, output_channel]),
-        ("load_gate_n", -1.6, [switch_channel, logic_channel]),
-        ("load_gate_p", 1.6, [switch_channel, logic_channel]),
+        ("amplify", -3.5, [switch_channel, top_channel]),
+        ("amplify", 3.5, [switch_channel, top_channel]),
         ("amplify_b", -4.4, [switch_channel, logic_channel]),
         ("amplify_b", 4.4, [switch_channel, logic_channel]),
         # tail_enable passes the twisted core tracks of the logic channel away from the centre
         ("tail_enable", -6.0, [pair_channel, logic_channel]),
         ("tail_enable", 6.0, [pair_channel, logic_channel]),
-        ("tail_gate", 7.5, [tail_channel, output_channel]),
+        # tail_gate rises beside the cell, over the end of M11 where its gate is taken, clear of every channel
+        ("tail_gate", tail.pad("g").x, [tail_channel, top_channel]),
         ("reset_b", -5.2, [switch_channel, logic_channel]),
         ("reset_b", 5.2, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
 
-for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel):
+for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel, top_channel):
     channel.draw()
 check_spacing()
 
@@ -655,7 +690,8 @@ for net, channel in [("inp", pair_channel), ("inn", pair_channel), ("tail_gate",
                      ("amplify", switch_channel), ("amplify_b", switch_channel), ("reset_b", switch_channel),
                      ("outp", logic_channel), ("outn", logic_channel)]:
     xs = sorted(channel.landings[net])
-    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, xs[len(xs) // 2], channel.y(net)))
+    x = xs[len(xs) // 2]
+    top.shapes(layout.layer(LAYERS["Metal3"], 25)).insert(pya.DText(net, x, channel.y(net, x)))
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(pya.DText("vdd", 0, (tap_bottom + tap_top) / 2))
 
 # Inner nets that the benches probe are labelled too, so the extracted netlist keeps their names.
