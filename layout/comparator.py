@@ -203,7 +203,7 @@ class Channel:
     as mirror images. Nets in a matched group span the same length, so they carry the same load.
     Two nets listed in two pairs, each on the left of one, swap tracks at the centre (a twisted
     pair). The upper-left net jogs on Metal3 at -CROSS, the other bridges on Metal4 through the
-    empty track between them, so no strap may land within 3 CROSS of the centre.
+    empty tracks between them, so no strap may land within 3 CROSS of the centre.
     """
 
     def __init__(self, name, entries, matched=()):
@@ -675,8 +675,8 @@ for net, x, channels in [
         # tail_enable passes the twisted core tracks of the logic channel away from the centre
         ("tail_enable", -6.0, [pair_channel, logic_channel]),
         ("tail_enable", 6.0, [pair_channel, logic_channel]),
-        # tail_gate rises beside the cell, over the end of M11 where its gate is taken, clear of every channel
-        ("tail_gate", tail.pad("g").x, [tail_channel, top_channel]),
+        # tail_gate rises near the right side of the ring, clear of every other channel
+        ("tail_gate", half_width - 1.0, [tail_channel, top_channel]),
         ("reset_b", -5.2, [switch_channel, logic_channel]),
         ("reset_b", 5.2, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
