@@ -386,8 +386,8 @@ tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
 # while regenerating, since coupling between those counts twice.
 pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, None, "core_p", None, "inn"],
                        [("core_n", "core_p"), ("inp", "inn")])
-switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("load_gate_n", "load_gate_p"), "amplify",
-                                    None, "amplify_b"])
+switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("load_gate_n", "load_gate_p"), None,
+                                    "amplify", None, "amplify_b"])
 logic_channel = Channel("logic", [("outn", "outp"), None, ("outp", "outn"), None, "reset_b", "amplify_b", "tail_enable", None, ("core_p", "core_n"),
                                   None, None, ("core_n", "core_p"), None])
 output_channel = Channel("output", [("sense_n", "sense_p")])
@@ -668,17 +668,18 @@ rect("Metal1", -logic_edge, logic_top - rail, logic_edge, ring_top + 0.1, "vss")
 for net, x, channels in [
         ("core_n", -2.7, [pair_channel, switch_channel, logic_channel]),
         ("core_p", 2.7, [pair_channel, switch_channel, logic_channel]),
-        ("amplify", -3.5, [switch_channel, top_channel]),
-        ("amplify", 3.5, [switch_channel, top_channel]),
-        ("amplify_b", -4.4, [switch_channel, logic_channel]),
-        ("amplify_b", 4.4, [switch_channel, logic_channel]),
+        ("amplify", -4.3, [switch_channel, top_channel]),
+        ("amplify", 4.3, [switch_channel, top_channel]),
+        ("amplify_b", -5.1, [switch_channel, logic_channel]),
+        ("amplify_b", 5.1, [switch_channel, logic_channel]),
         # tail_enable passes the twisted core tracks of the logic channel away from the centre
         ("tail_enable", -6.0, [pair_channel, logic_channel]),
         ("tail_enable", 6.0, [pair_channel, logic_channel]),
         # tail_gate rises near the right side of the ring, clear of every other channel
         ("tail_gate", half_width - 1.0, [tail_channel, top_channel]),
-        ("reset_b", -5.2, [switch_channel, logic_channel]),
-        ("reset_b", 5.2, [switch_channel, logic_channel])]:
+        # reset_b runs next to the core lines, since it holds still while the comparator regenerates
+        ("reset_b", -3.5, [switch_channel, logic_channel]),
+        ("reset_b", 3.5, [switch_channel, logic_channel])]:
     trunk(net, x, channels)
 
 for channel in (tail_channel, pair_channel, switch_channel, logic_channel, output_channel, top_channel):

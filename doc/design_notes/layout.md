@@ -4,7 +4,7 @@ The comparator is drawn by `layout/comparator.py`, a KLayout script that places 
 
 ![comparator layout](../comparator_layout.png)
 
-The picture is of the layout checked in /work/runs/layout/signoff_2.
+The picture is of the layout checked in /work/runs/layout/signoff_3.
 
 ## Floorplan
 
@@ -23,7 +23,7 @@ The cell is built in rows from the bottom up, with a channel of horizontal Metal
 |---|---|
 | tail | vss, tail, tail_mid, tail_gate |
 | pair | tail_enable, inp, core_n, core_p, inn, with empty tracks between them |
-| switch | reset_b, core_n and core_p, load_gate_n and load_gate_p, amplify, amplify_b |
+| switch | reset_b, core_n and core_p, load_gate_n and load_gate_p, amplify, amplify_b, with empty tracks between them |
 | logic | outn and outp twisted, reset_b, amplify_b, tail_enable, core_n and core_p twisted |
 | output | sense_n and sense_p |
 | top, under the ring | tail_gate, sink_n_on and sink_p_on, amplify |
@@ -36,7 +36,7 @@ A substrate ring of 0.8 um p+ runs round the cell, and every N+ area lies within
 
 The left half holds the core_n side and the right half the core_p side, and every device on one side is the mirror image of its partner. M9 joins the two core nodes, so it is drawn as two mirrored halves of half the width, with source and drain swapped, and LVS merges them back. M10 is drawn once in the middle, with load_gate_n on its left strip and load_gate_p on its right, and both are taken down to the switch channel. Its gate is contacted at both ends of the gate bar. The input pair is an ABBA row, so core_n (M1, outer halves) and core_p (M2, inner halves) are each symmetric about the centre.
 
-Every line that switches during an evaluation (amplify, amplify_b, reset_b and tail_enable) rises on a mirrored pair of Metal4 lines. The comparator decides on a 1 mV input, and a coupling that differs by 0.1 fF between core_n and core_p turns a 1.2 V edge into a kick of about a millivolt, as large as the input. A single vertical line, or a device next to one core node only, therefore shows up as a difference between the two input signs in comparator_decision. This is why M12 sits beyond the dummies, where its gate is as far from M1 as from M2.
+Every line that switches during an evaluation (amplify, amplify_b, reset_b and tail_enable) rises on a mirrored pair of Metal4 lines. From the centre out, the vertical lines are the core nodes, reset_b, amplify, amplify_b and tail_enable, so the lines next to the core nodes are those of reset_b, which holds still while the comparator regenerates. The comparator decides on a 1 mV input, and a coupling that differs by 0.1 fF between core_n and core_p turns a 1.2 V edge into a kick of about a millivolt, as large as the input. A single vertical line, or a device next to one core node only, therefore shows up as a difference between the two input signs in comparator_decision. This is why M12 sits beyond the dummies, where its gate is as far from M1 as from M2.
 
 We keep core_n away from core_p and from the load gates with empty tracks, since during regeneration those nodes swing against each other and any coupling between them counts twice. For the same reason the two output tracks are twisted and kept apart.
 
@@ -46,27 +46,27 @@ The sense nodes are the most sensitive nodes of the cell. In a scratch study at 
 
 | Check | How | Result | Run |
 |---|---|---|---|
-| DRC | kit's KLayout deck in `signoff run signoff/comparator.toml` | no violation | /work/runs/layout/signoff_2 |
-| LVS | Magic and netgen against `build/xschem/comparator.spice` | 60 devices and 10 ports match | /work/runs/layout/signoff_2 |
-| Extraction | Magic, capacitance only | 152.3 fF of wiring, 1.8 fF on each sense node, 18.0 fF on each core node, 9.2 fF on each load gate | /work/runs/layout/signoff_2 |
-| LU.b and wide-metal spacing | `layout/check_rules.py` as the bench layout_rules | 0 and 0 | /work/runs/layout/signoff_2 |
-| decision time, extracted | comparator_decision, at most 3 ns | 2.42 ns (tt), 2.95 ns (ss_cold), 2.35 ns (ff_hot) | /work/runs/layout/signoff_2 |
-| open_ring fault | `tests/faults/open_ring.patch` | caught by latch_up_distance, 2 N+ areas of M3 and M5 beyond 20 um | /work/runs/layout/signoff_2 |
-| half_tail fault | `tests/faults/half_tail.patch`, schematic and layout script | caught by decision_time, 4.73 to 6.81 ns | /work/runs/layout/signoff_2 |
+| DRC | kit's KLayout deck in `signoff run signoff/comparator.toml` | no violation | /work/runs/layout/signoff_3 |
+| LVS | Magic and netgen against `build/xschem/comparator.spice` | 60 devices and 10 ports match | /work/runs/layout/signoff_3 |
+| Extraction | Magic, capacitance only | 152.1 fF of wiring, 1.8 fF on each sense node, 17.8 fF on each core node, 8.9 fF on each load gate | /work/runs/layout/signoff_3 |
+| LU.b and wide-metal spacing | `layout/check_rules.py` as the bench layout_rules | 0 and 0 | /work/runs/layout/signoff_3 |
+| decision time, extracted | comparator_decision, at most 3 ns | 2.36 ns (tt), 2.95 ns (ss_cold), 2.31 ns (ff_hot) | /work/runs/layout/signoff_3 |
+| open_ring fault | `tests/faults/open_ring.patch` | caught by latch_up_distance, 2 N+ areas of M3 and M5 beyond 20 um | /work/runs/layout/signoff_3 |
+| half_tail fault | `tests/faults/half_tail.patch`, schematic and layout script | caught by decision_time, 4.69 to 6.79 ns | /work/runs/layout/signoff_3 |
 
-The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet. signoff therefore reports the row decision_time as met on the schematic, and it stands in `signoff/pending`. Its worse sign is negative at every corner (2.32 and 2.42 ns at tt, 2.90 and 2.95 ns at ss_cold, 2.27 and 2.35 ns at ff_hot, /work/runs/layout/attempt_stage_reordered and attempt_stage_reordered_tt_ff_hot). In the scratch study, averaging every extracted coupling with its mirror image brought the two signs within 0.015 ns, so the rest of the split comes from the coupling of amplify, reset_b and tail_enable into the two core nodes, which Magic gives 0.04 to 0.06 fF apart.
+The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet. signoff therefore reports the row decision_time as met on the schematic, and it stands in `signoff/pending`. Its worse sign is negative at every corner (2.32 and 2.36 ns at tt, 2.94 and 2.95 ns at ss_cold, 2.27 and 2.31 ns at ff_hot, /work/runs/layout/attempt_switch_lines_apart and attempt_switch_lines_apart_tt_ff_hot). In the scratch study, averaging every extracted coupling with its mirror image brought the two signs within 0.015 ns, so most of the split comes from the coupling of amplify, reset_b and tail_enable into the two core nodes, which Magic gives 0.04 to 0.06 fF apart. The margin at ss_cold is thin (0.05 ns), so any change to the core, load gate, sense or output wiring needs comparator_decision at ss_cold again.
 
 `layout/check_rules.py` measures two rules on the GDS that the kit's deck leaves out here. For LU.b it grows every contacted p+ tie outside the n-well by 20 um and counts the N+ pieces (outside the n-well) that stay uncovered. For the wide-metal spacing it takes the parts of each metal wider than the rule's width and counts the pairs of edges closer than the rule's space over a parallel run longer than its run. Both figures must be 0. `tests/test_layout_rules.py` draws small layouts at run time that break each rule, and one that keeps them all.
 
 The planted fault `tests/faults/open_ring.patch` leaves out the left side of the substrate ring. Parts of M3 and M5 then lie more than 20 um from any tie, and the row latch_up_distance fails. `tests/faults/half_tail.patch` draws M11 with 10 fingers instead of 40 in the schematic and in the layout script alike, and its build remakes both (`make netlists layout`), so the decision time fails on the extracted cell at every corner.
 
-The benches find the comparator's devices by their nets (`measure/comparator_devices.py`). Every role was found in the extracted netlist of signoff_2 with the schematic's gate area, for example M1 as 12 fingers of 20.16 um2 in all and M7 as 2 fingers of 2.1 um2. The layout labels core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the extracted netlist keeps those names.
+The benches find the comparator's devices by their nets (`measure/comparator_devices.py`). Every role was found in the extracted netlists of signoff_2 and signoff_3 with the schematic's gate area, for example M1 as 12 fingers of 20.16 um2 in all and M7 as 2 fingers of 2.1 um2. The layout labels core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the extracted netlist keeps those names. With the layout key added in a scratch configuration outside signoff/ (`build/layout_key.toml`, which includes `signoff/sar_adc.toml`), comparator_decision and offset_sensitivity ran at tt on the extracted comparator of signoff_2 without an ngspice error. offset_sensitivity stepped all 12 fingers of M1 together and gave a nominal offset of -0.08 mV and a predicted sigma of 1.37 mV (M1/M2 1.24 mV, M7/M8 0.51 mV), and comparator_decision read the load currents of both M7 fingers (17.5 uA), in /work/runs/layout/v9_extracted_tt. make threshold-step was not run, since it simulates adc_codes.
 
 ## Decision time over 3 ns at ss_cold on the first extraction
 
 Cause: the inherited layout with x6 and x7 added gave 3.16 ns at ss_cold, 2.95 ns for the other input sign. The wiring added 20 fF to each core node against the 3 fF that the schematic had estimated, 10 fF to each load gate and 2.6 fF to each sense node. reset_b and tail_enable rose on one Metal4 line each, on opposite sides, and M12 sat between the two M2 halves, so their edges coupled more into one core node than into the other.
 
-Fix: in the order of the attempts below, every switching line got a mirrored pair of verticals, M10 moved to the middle so the load gates no longer cross the logic channel, opposing tracks were kept apart, M12 moved beyond the dummies, the twisted tracks end at their own last landing, and the output NMOS moved next to their pull-ups with a channel for the sense nodes alone.
+Fix: in the order of the attempts below, every switching line got a mirrored pair of verticals, M10 moved to the middle so the load gates no longer cross the logic channel, opposing tracks were kept apart, M12 moved beyond the dummies, the twisted tracks end at their own last landing, the output NMOS moved next to their pull-ups with a channel for the sense nodes alone, and the lines of reset_b moved next to the core lines. The last step hardly moved ss_cold but halved the difference between the two signs, and took 0.06 ns off tt and 0.04 ns off ff_hot.
 
 | Run in /work/runs/layout | Change | ss_cold, the two signs |
 |---|---|---|
@@ -78,6 +78,7 @@ Fix: in the order of the attempts below, every switching line got a mirrored pai
 | attempt_twisted_outputs | M12 beyond the dummies, core tracks two apart, outputs twisted | 2.99 and 3.04 ns |
 | attempt_sense_channel | output NMOS above the pull-ups, sense channel of its own | 2.91 and 2.96 ns |
 | attempt_stage_reordered | M18 next to the NAND with its source on the cells' VSS | 2.90 and 2.95 ns |
+| attempt_switch_lines_apart | reset_b's lines next to the core lines, an empty track between the load gates and amplify | 2.94 and 2.95 ns |
 
 Run: each attempt is `signoff sim signoff/comparator.toml comparator_decision --corner ss_cold` on the layout of that step, with its DRC, LVS and extraction in the folder's checks. The nets that matter were found in the scratch study of /work/runs/layout/sensitivity, where the extracted capacitances of one group of nets were removed or halved at a time.
 
