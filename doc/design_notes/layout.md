@@ -60,7 +60,7 @@ The decision time is measured on the extracted comparator, with bias, phase_gen 
 
 The planted fault `tests/faults/open_ring.patch` leaves out the left side of the substrate ring. Parts of M3 and M5 then lie more than 20 um from any tie, and the row latch_up_distance fails. `tests/faults/half_tail.patch` draws M11 with 10 fingers instead of 40 in the schematic and in the layout script alike, and its build remakes both (`make netlists layout`), so the decision time fails on the extracted cell at every corner.
 
-The benches find the comparator's devices by their nets (`measure/comparator_devices.py`). Every role was found in the extracted netlists of signoff_2 and signoff_3 with the schematic's gate area, for example M1 as 12 fingers of 20.16 um2 in all and M7 as 2 fingers of 2.1 um2. The layout labels core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the extracted netlist keeps those names. With the layout key added in a scratch configuration outside signoff/ (`build/layout_key.toml`, which includes `signoff/sar_adc.toml`), comparator_decision and offset_sensitivity ran at tt on the extracted comparator of signoff_2 without an ngspice error. offset_sensitivity stepped all 12 fingers of M1 together and gave a nominal offset of -0.08 mV and a predicted sigma of 1.37 mV (M1/M2 1.24 mV, M7/M8 0.51 mV), and comparator_decision read the load currents of both M7 fingers (17.5 uA), in /work/runs/layout/v9_extracted_tt. make threshold-step was not run, since it simulates adc_codes.
+The benches find the comparator's devices by their nets (`measure/comparator_devices.py`). Every role was found in the extracted netlists of signoff_2 and signoff_3 with the schematic's gate area, for example M1 as 12 fingers of 20.16 um2 in all and M7 as 2 fingers of 2.1 um2. The layout labels core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the extracted netlist keeps those names. With the layout key added in a scratch configuration outside signoff/ (kept as layout_key.toml in the run folder, which includes `signoff/sar_adc.toml`), comparator_decision and offset_sensitivity ran at tt on the extracted comparator of signoff_2 without an ngspice error. offset_sensitivity stepped all 12 fingers of M1 together and gave a nominal offset of -0.08 mV and a predicted sigma of 1.37 mV (M1/M2 1.24 mV, M7/M8 0.51 mV), and comparator_decision read the load currents of both M7 fingers (17.5 uA), in /work/runs/layout/v9_extracted_tt. make threshold-step was not run, since it simulates adc_codes.
 
 ## Decision time over 3 ns at ss_cold on the first extraction
 
