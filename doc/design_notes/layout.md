@@ -54,7 +54,7 @@ The sense nodes are the most sensitive nodes of the cell. In a scratch study at 
 | open_ring fault | `tests/faults/open_ring.patch` | caught by latch_up_distance, 2 N+ areas of M3 and M5 beyond 20 um | /work/runs/layout/signoff_3 |
 | half_tail fault | `tests/faults/half_tail.patch`, schematic and layout script | caught by decision_time, 4.69 to 6.79 ns | /work/runs/layout/signoff_3 |
 
-The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet. signoff therefore reports the row decision_time as met on the schematic, and it stands in `signoff/pending`. Its worse sign is negative at every corner (2.32 and 2.36 ns at tt, 2.94 and 2.95 ns at ss_cold, 2.27 and 2.31 ns at ff_hot, /work/runs/layout/attempt_switch_lines_apart and attempt_switch_lines_apart_tt_ff_hot). In the scratch study, averaging every extracted coupling with its mirror image brought the two signs within 0.015 ns, so most of the split comes from the coupling of amplify, reset_b and tail_enable into the two core nodes, which Magic gives 0.04 to 0.06 fF apart. The margin at ss_cold is thin (0.05 ns), so any change to the core, load gate, sense or output wiring needs comparator_decision at ss_cold again.
+The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet. signoff therefore reports the row decision_time as met on the schematic, and it stands in `signoff/pending`. Its worse sign is negative at every corner (2.32 and 2.36 ns at tt, 2.94 and 2.95 ns at ss_cold, 2.27 and 2.31 ns at ff_hot, /work/runs/layout/attempt_switch_lines_apart and attempt_switch_lines_apart_tt_ff_hot). In the scratch study, averaging every extracted coupling with its mirror image brought the two signs within 0.015 ns, so most of the split comes from the coupling of amplify, reset_b and tail_enable into the two core nodes, which Magic gives 0.04 to 0.06 fF apart. The margin at ss_cold is thin (0.05 ns), so any change to the core, load gate, sense or output wiring needs comparator_decision at ss_cold again. On the final layout, removing all wiring capacitance of the outputs, the load gates or the sense nodes would each take 0.13 to 0.14 ns off ss_cold, and that of the core nodes almost nothing (k_f runs in /work/runs/layout/sensitivity), so those three are where more margin would come from.
 
 `layout/check_rules.py` measures two rules on the GDS that the kit's deck leaves out here. For LU.b it grows every contacted p+ tie outside the n-well by 20 um and counts the N+ pieces (outside the n-well) that stay uncovered. For the wide-metal spacing it takes the parts of each metal wider than the rule's width and counts the pairs of edges closer than the rule's space over a parallel run longer than its run. Both figures must be 0. `tests/test_layout_rules.py` draws small layouts at run time that break each rule, and one that keeps them all.
 
