@@ -36,7 +36,7 @@ A substrate ring of 0.8 um p+ runs round the cell, and every N+ area lies within
 
 The left half holds the core_n side and the right half the core_p side, and every device on one side is the mirror image of its partner. M9 joins the two core nodes, so it is drawn as two mirrored halves of half the width, with source and drain swapped, and LVS merges them back. M10 is drawn once in the middle, with load_gate_n on its left strip and load_gate_p on its right, and both are taken down to the switch channel. Its gate is contacted at both ends of the gate bar. The input pair is an ABBA row, so core_n (M1, outer halves) and core_p (M2, inner halves) are each symmetric about the centre.
 
-Every line that switches during an evaluation (amplify, amplify_b, reset_b and tail_enable) rises on a mirrored pair of Metal4 lines. From the centre out, the vertical lines are the core nodes, reset_b, amplify, amplify_b and tail_enable, so the lines next to the core nodes are those of reset_b, which holds still while the comparator regenerates. The comparator decides on a 1 mV input, and a coupling that differs by 0.1 fF between core_n and core_p turns a 1.2 V edge into a kick of about a millivolt, as large as the input. A single vertical line, or a device next to one core node only, therefore shows up as a difference between the two input signs in comparator_decision. This is why M12 sits beyond the dummies, where its gate is as far from M1 as from M2.
+Every line that switches during an evaluation (amplify, amplify_b, reset_b and tail_enable) rises on a mirrored pair of Metal4 lines. From the centre out, the vertical lines are the core nodes, reset_b, amplify, amplify_b and tail_enable, so the lines next to the core nodes are those of reset_b, which holds still while the comparator regenerates. The comparator decides on a 1 mV input, and a coupling that differs by 0.1 fF between core_n and core_p turns a 1.2 V edge into a kick of about a millivolt, as large as the input. A single vertical line, or a device next to one core node only, therefore shows up as a difference between the two input signs in comparator_decision. This is why M12 sits beyond the dummies, where its gate line no longer runs beside the drains of the inner M2 halves alone.
 
 We keep core_n away from core_p and from the load gates with empty tracks, since during regeneration those nodes swing against each other and any coupling between them counts twice. For the same reason the two output tracks are twisted and kept apart.
 
