@@ -78,19 +78,21 @@ Cout0 d0 0 2f
 Cvalid valid 0 2f
 
 * measures
-Bsupply_power supply_power 0 V = -v(vdd)*i(Vdd)
-Breference_power reference_power 0 V = -v(vref)*i(Vref)
-Blogic_power logic_power 0 V = v(vdd)*i(v.xadc.vlogic)
 .csparam power_from={start}
 .csparam power_to={start+8*conversion}
 
 .control
 set num_threads=1
-save valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 supply_power reference_power logic_power
+save valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vref vdd#branch vref#branch v.xadc.vlogic#branch
 if m1_threshold_shift ne 0
   alter @n.xadc.xcomp.xm1.nsg13_lv_nmos[delvto] = m1_threshold_shift
 end
 tran 1n 1632n 0 100p
+* Power is formed after the run. As behavioural sources, the products overflowed in the Newton
+* steps of the operating point at ss_cold and put an error line in the log.
+let supply_power = -v(vdd)*i(Vdd)
+let reference_power = -v(vref)*i(Vref)
+let logic_power = v(vdd)*i(v.xadc.vlogic)
 meas tran supply_power_w avg supply_power from=$&power_from to=$&power_to
 meas tran reference_power_w avg reference_power from=$&power_from to=$&power_to
 meas tran logic_power_w avg logic_power from=$&power_from to=$&power_to

@@ -47,6 +47,35 @@ def deck(template, header, netlist, header_text, netlist_text):
     return "\n".join(body) + "\n"
 
 
+def kit_cells(texts, kit_text):
+    """The kit's standard cells that the texts instantiate but do not define.
+
+    signoff supplies kit cells only for its listed blocks, and the synthesised logic that
+    adc_codes.sp includes uses others."""
+    used, defined = set(), set()
+    for text in texts:
+        used.update(name.lower() for name in re.findall(r"(?im)^\s*x\S*\s.*?\b(sg13g2_\w+)\s*$", text))
+        defined.update(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(sg13g2_\w+)", text))
+    blocks = {}
+    for block in re.findall(r"(?ims)^\.subckt\s+sg13g2_\w+.*?^\.ends", kit_text):
+        blocks[block.split()[1].lower()] = block
+    missing = sorted(used - defined)
+    absent = [name for name in missing if name not in blocks]
+    if absent:
+        raise MeasureError(f"the kit defines no {', '.join(absent)}")
+    return "\n".join(blocks[name] for name in missing) + "\n"
+
+
+def included(text):
+    """Texts of the deck's relative includes, read from the bench folder."""
+    texts = []
+    for path in re.findall(r"(?im)^\.include\s+(\S+)\s*$", text):
+        if not os.path.isabs(path):
+            with open(os.path.normpath(os.path.join(ROOT, "benches", path))) as handle:
+                texts.append(handle.read())
+    return texts
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -54,8 +83,15 @@ def main():
     for path in (BENCH, header, netlist):
         with open(path) as handle:
             texts.append(handle.read())
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    with open(kit) as handle:
+        cells = kit_cells(included(texts[0]) + [texts[2]], handle.read())
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
+        handle.write(cells)
+    text = deck(texts[0], header, netlist, texts[1], texts[2])
+    text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {os.path.join(folder, 'kit_cells.spice')}\n", 1)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(texts[0], header, netlist, texts[1], texts[2]))
+        handle.write(text)
 
     done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ngspice.log")) as handle:

@@ -95,3 +95,20 @@ def test_threshold_step_deck_spreads_the_alter_and_keeps_the_header_parameters()
     assert "xm1" not in text
     assert ".param m1_threshold_shift=0\n" not in text and ".param period=14n" in text
     assert os.path.normpath(os.path.join(ROOT, "spice", "sar_adc.spice")) in text
+
+
+def test_threshold_step_adds_the_kit_cells_that_the_logic_uses():
+    from measure import comparator_threshold_step
+    kit = ".subckt sg13g2_inv_1 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n" \
+          ".subckt sg13g2_nand3b_1 Y A_N B C VDD VSS\nXN0 Y A_N VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    logic = "xcell18 n50 n43 cycle_2 n37 vdd_logic 0 sg13g2_nand3b_1\nxcell2 a b vdd 0 sg13g2_inv_1\n"
+    netlist = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
+    cells = comparator_threshold_step.kit_cells([logic, netlist], kit)
+    assert "sg13g2_nand3b_1" in cells and "sg13g2_inv_1" not in cells
+
+
+def test_threshold_step_fails_on_a_cell_the_kit_lacks():
+    from measure import comparator_threshold_step
+    from measure.waveforms import MeasureError
+    with pytest.raises(MeasureError):
+        comparator_threshold_step.kit_cells(["x1 a b vdd 0 sg13g2_nokit_1\n"], "")

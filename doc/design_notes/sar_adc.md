@@ -89,6 +89,7 @@ run them. The schematic, with the comparator's estimated wire loads, gives:
 | Row | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
 | decision_time (ns, at most 3) | 4.26 | 2.95 | 1.61 | 2.56 | 1.93 |
+| decision_time, extracted comparator (ns) | 4.04 | 3.27 | 1.82 | 2.79 | 2.16 |
 | latch_margin (mV) | 550 | 565 | 681 | 547 | 689 |
 | vtail_droop (%) | 0.35 | 0.65 | 0.42 | 0.26 | 0.53 |
 | vtail_v (V) | 0.411 | 0.334 | 0.387 | 0.481 | 0.318 |
@@ -106,10 +107,12 @@ run them. The schematic, with the comparator's estimated wire loads, gives:
 | well_forward_bias (mV) | 223 | 255 | 259 | 215 | 251 |
 
 Run: /work/runs/lead/crossings, the same runs as `make crossings` three at a time. Every bench
-took under 5 minutes (cdac_tracking 207 to 292 s, the others under 72 s). Two rows miss, and both
-stay listed in signoff/pending.
+took under 5 minutes (cdac_tracking 207 to 292 s, the others under 72 s). Once the comparator was
+drawn, comparator_decision ran again at the five crossings on its extracted netlist
+(/work/runs/lead/crossings_extracted). decision_time misses at ss_hot_low and, extracted, at
+ff_hot_low, and bootstrap_soa at ff_cold_high. All three stay listed in signoff/pending.
 
-### Decision time at ss_hot_low
+### Decision time at ss_hot_low and ff_hot_low
 
 Cause: at 105 C and 1.08 V the slow PMOS loads need most of the supply to carry the tail current,
 so the core nodes fall to 0.30 V by the end of the amplifier phase while the tail node sits at
@@ -118,14 +121,29 @@ the cross-coupling closes, the load gates (0.44 V, still lagging the cores throu
 switches) share their charge with the opposite cores, and the differential left at the start of
 regeneration is near zero. Regeneration at a common mode of 0.38 V then takes until 4.3 ns.
 
-Fix: none yet. Forcing vtail below its bias value in a scratch copy of comparator_decision at
-ss_hot_low gave 3.74 ns at 0.39 V, 3.45 ns at 0.37 V and 3.35 ns at 0.35 V, against 4.14 ns at
-the bias value of 0.41 V (read from reset_b to the comparator outputs, not the latch), so the tail
-current alone does not recover it. The amplifier phase would have to end before the common mode falls (0.8 ns instead of
-1.1 ns at this corner), which costs gain at ss_cold, or the loads must be stronger, which costs gain
-everywhere.
+Fix: none kept. Three attempts:
 
-Run: /work/runs/lead/hot_probe (scratch decks run_0.39.sp to run_0.35.sp).
+1. Forcing vtail below its bias value in a scratch copy of comparator_decision at ss_hot_low gave
+   3.74 ns at 0.39 V, 3.45 ns at 0.37 V and 3.35 ns at 0.35 V, against 4.14 ns at the bias value
+   of 0.41 V (read from reset_b to the comparator outputs, not the latch). The tail current alone
+   does not recover it.
+2. The amplifier phase timed by the tail current instead of the delay chain, since the chain is
+   slowest exactly where the phase must be shortest. A node refilled to vdd in reset is
+   discharged by eight copies of the bias replica's unit (gates on vtail) onto a 7.6 fF MIM, and
+   a detector ends the phase. On the schematic this gave 2.55 ns at ss_hot_low and 1.97 ns at
+   ff_hot_low, but the phase at ff_hot shrank to 0.48 ns, and amp_gain fell to 3.56 there
+   (/work/runs/hot/timer_hot_low, timer_locked).
+3. The same timer on gate capacitance alone, whose phase spans 0.60 to 0.79 ns over all eight
+   corners. On the schematic: 1.93, 2.55 and 1.87 ns at tt, ss_cold and ff_hot, 2.61 ns at
+   ss_hot_low, and every other row met (/work/runs/hot/gate_timer_locked, gate_timer_crossings).
+   With the extracted comparator it gave 3.07 ns at ss_cold, which misses the locked corner, and
+   3.17 ns at ss_hot_low, 2.58 ns at ff_hot_low (/work/runs/lead/hot_ext_locked,
+   hot_ext_crossings). At ss_cold the gain needs about 0.75 ns of phase, at ss_hot_low the pair
+   leaves saturation after about 0.82 ns, and the tail current, which sets the timer, is nearly
+   the same at both, so one timer does not fit both. The delay chain stays.
+
+Run: /work/runs/lead/hot_probe (scratch decks run_0.39.sp to run_0.35.sp) for the first attempt.
+The timer was not kept in phase_gen.
 
 ### Safe-operating-area lines at ff_cold_high
 
