@@ -23,17 +23,20 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - Measure from reset_b rising through vdd/2 to the SR latch output that falls, crossing
        0.1 vdd. The input sign alternates every cycle so the latch flips, and the worse polarity
        after ten cycles is printed.
-     - comparator_decision measures this way and gives a finite value at every corner (2.47 ns at
-       tt, 2.79 ns at ss_cold, 2.29 ns at ff_hot). tests/test_comparator_decision.py checks the
-       measure on synthetic waveforms, one of which never falls and must fail.
+     - comparator_decision measures this way and gives a finite value at every corner, on
+       the extracted comparator 2.36 ns at tt, 2.95 ns at ss_cold and 2.31 ns at ff_hot (run
+       lead/signoff_1_sar_adc). tests/test_comparator_decision.py checks the measure on
+       synthetic waveforms, one of which never falls and must fail.
    * - R2
      - At ff_hot the regenerated low level of the comparator sat only 0.06 to 0.12 V below the
        NAND latch threshold (0.69 V).
      - high
      - vcm near 0.5 V, and an output buffer inside the comparator where the margin is short.
-     - The comparator buffers each output with a skewed inverter and a NAND, so the outputs swing
-       rail to rail. comparator_decision prints latch_margin_mv, 612 at tt, 546 at ss_cold and
-       689 at ff_hot, held by the project row latch_margin (at least 100 mV).
+     - The comparator senses each core node with a scaled copy of a load against two tail
+       units and drives its output through a NAND, so the outputs swing rail to rail.
+       comparator_decision prints latch_margin_mv, 611 at tt, 545 at ss_cold and 687 at
+       ff_hot (lead/signoff_1_sar_adc), held by the project row latch_margin (at least 100
+       mV).
    * - R3
      - With the outputs reset to vdd the loads are off when the amplifier phase begins, and with
        25 uA of tail the decision took 3.3 to 4 ns at ss_cold.
@@ -41,20 +44,20 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - Reset near the loads' diode voltage or give about 50 uA of tail at ss_cold, and cut the tail
        after the decision. Comparator budget 25 uW.
      - The loads conduct from the start because reset only equalizes the two sides and the
-       diode-connected loads hold them near their threshold. The tail is cut by an XNOR of the
-       outputs once they differ. comparator_decision prints load_current_ua when amplify falls,
-       45.4 at tt, 17.9 at ss_cold and 61.8 at ff_hot, with decision times as in R1.
+       diode-connected loads hold them near their threshold. The tail is cut once the
+       outputs differ. comparator_decision prints load_current_ua when amplify falls, 15.7
+       at tt, 2.45 at ss_cold and 34.7 at ff_hot (lead/signoff_1_sar_adc), with decision
+       times as in R1. At ss_cold the cores are still slewing when amplify falls, and the
+       loads take over once the cross-coupled gates follow them.
    * - R4
      - With both dummies at vss the thresholds fall on the code centres used as test inputs, so
        every test conversion ends in a comparison at 0 V.
      - medium
      - The N dummy goes to vref and the P dummy to vss (cdac port bd).
-     - ``make shifted-inputs`` runs adc_codes at tt with every input moved by -0.25 and +0.25 LSB
-       from its code centre. Seven of the eight codes came out ideal both ways. The input at code
-       1002 gave 1000 and 1001, as it gives 1000 when centred, so the thresholds near the top of
-       the range sit about 1 LSB high (a design note records it). These two runs used gear
-       integration. With the trapezoidal setting that CI now uses, the +0.25 LSB run stops with
-       timestep too small at 537 ns, a miss that stays listed in signoff/pending.
+     - ``make shifted-inputs`` runs adc_codes at tt, ss_cold and ff_hot with every input
+       moved by -0.25 and +0.25 LSB from its code centre. Every code of the six runs is
+       exact (lead/shifted_schematic, comparator schematic). On the first cut the input at
+       code 1002 converted low, which V3 found and mended.
    * - R5
      - A comparator that fired during tracking and was reset when the top plates opened put the
        gate charge of its decided input device on one top plate, 2 to 4 LSB.
@@ -75,35 +78,40 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - vtail decoupled by at least 50 times the tail gate, and the bias cell in every comparator
        bench.
      - bias decouples vtail with 10 pF of cap_cmim, about 59 times the 20 um2 tail gate
-       (about 170 fF, estimated from the gate area). comparator_decision includes bias and prints vtail_droop_pct, 0.66 at tt, 0.56 at
-       ss_cold and 0.79 at ff_hot, held by the project row vtail_droop (at most 2%).
+       (about 170 fF, estimated from the gate area). comparator_decision includes bias and
+       prints vtail_droop_pct, 0.42 at tt, 0.21 at ss_cold and 0.74 at ff_hot
+       (lead/signoff_1_sar_adc), held by the project row vtail_droop (at most 2%).
    * - R7
      - An NMOS top-plate switch passing vcm is in subthreshold at ss_cold, so after a large step
        the top plate does not return to vcm in 57 ns.
      - high
      - Transmission-gate top-plate switch, and the whole tracking loop at most 7.5 ns at ss_cold.
-     - cdac_tracking, with both bootstraps and arrays, the bias cell and a full-scale step through
-       100 ohm, gives track_error_lsb 0.0034 at tt, 0.129 at ss_cold and 0.0080 at ff_hot, held by
-       the project row tracking_error (at most 0.25 LSB). adc_codes alternates its inputs between
-       the ends of the range.
+     - cdac_tracking, with both bootstraps and arrays, the bias cell and a full-scale step
+       through 100 ohm, gives track_error_lsb 0.0030 at tt and 0.0067 at ff_hot
+       (lead/signoff_1_sar_adc) and TRACKSS at ss_cold (lead/ss_cold_rerun), held by the
+       project row tracking_error (at most 0.25 LSB). adc_codes alternates its inputs
+       between the ends of the range.
    * - R8
      - The bootstrapped sampling NMOS with its bulk on the substrate sees up to 2.32 V gate to bulk
        at ff_hot, against the lv limit of 1.6 V.
      - high
      - Sampling switches and the boosted NMOS in the kit's isolated p-well, tied to vin while
        tracking and to vss while holding.
-     - bootstrap_soa runs with the kit's safe-operating-area check and counts the lines that say a
-       limit was exceeded: none at tt, ss_cold or ff_hot. The largest forward bias of an isolated
-       p-well junction is 230, 223 and 252 mV (project rows bootstrap_soa and well_forward_bias).
+     - bootstrap_soa runs with the kit's safe-operating-area check and counts the lines that
+       say a limit was exceeded: none at tt, ss_cold or ff_hot. The largest forward bias of
+       an isolated p-well junction is 246, 224 and 251 mV (lead/signoff_1_sar_adc, project
+       rows bootstrap_soa and well_forward_bias). At the crossing ff, 1.32 V, -40 C the
+       bench prints two lines for the top-plate hold switch (see V12).
    * - R9
      - The logic was budgeted at 40 uW, but 26 flip-flops at 70 MHz take about 60 uW, and the
        total came to 160 to 185 uW against a 120 uW budget.
      - medium
      - Clock-gated data register, comparator held in reset while sampling, budget raised to 150 uW
        within the 200 uW limit.
-     - adc_codes at tt draws 114 uW from vdd and vref over the eight conversions, of which the
-       logic takes 59.1 uW through its own supply probe (Vlogic in spice/sar_adc.spice) and vref
-       20.9 uW.
+     - adc_codes at tt draws 123 uW from vdd and vref over the eight conversions, of which
+       the logic takes 59.4 uW through its own supply probe (Vlogic in spice/sar_adc.spice)
+       (lead/signoff_1_sar_adc). The comparator takes 35 uW at tt in comparator_decision,
+       above its 25 uW share of the plan.
    * - R10
      - With the planned run times CI took about 130 CPU-minutes, 35 to 40 minutes with faults.
      - medium
@@ -164,10 +172,12 @@ estimated wire on each core node of the comparator.
      - high
      - Loads at about a third of the pair's gm/ID (M7/M8 6u/0.35u against a 48u/0.42u pair), the
        tail switched below a forty-finger M11, and the phase long enough for the gain to build.
-     - comparator_noise prints amp_gain from a transient at the end of the amplifier phase: 4.93,
-       6.22 and 3.74 (run comparator/final_sinkfix), held by the project row amp_gain (at least
-       3). offset_sensitivity at tt now gives the loads 0.61 mV of a predicted 1.54 mV
-       (comparator/sensitivity_tt).
+     - comparator_noise prints amp_gain from a transient at the end of the amplifier phase,
+       held by the project row amp_gain (at least 3): 4.93, 6.22 and 3.74 on the schematic
+       (comparator/final_sinkfix), 4.31, 3.51 and 3.90 on the extracted comparator
+       (lead/signoff_1_sar_adc). offset_sensitivity at tt now gives the loads 0.61 mV of a
+       predicted 1.54 mV (comparator/sensitivity_tt, schematic) and 0.51 mV of 1.37 mV
+       extracted (layout/v9_extracted_tt).
    * - V2
      - The comparator's noise estimate (0.72, 1.31 and 0.76 mV) was above the 0.85 mV that 56 dB
        leaves it, and the static .noise figure ignored that the amplifier phase at ss_cold was
@@ -176,8 +186,9 @@ estimated wire on each core node of the comparator.
      - comparator_noise scales the static figure by the one-pole variance factor of the phase's
        measured length and fitted time constant, and prints both. The gain of V1 divides the
        loads' noise.
-     - vn_mv_rms 0.34, 0.30 and 0.39 mV (phase factors 1.10, 1.06 and 1.11), run
-       comparator/final_sinkfix, held by the project row noise_budget (at most 0.85 mV).
+     - vn_mv_rms 0.34, 0.30 and 0.39 mV on the schematic (phase factors 1.10, 1.06 and 1.11,
+       comparator/final_sinkfix) and 0.28, 0.25 and 0.32 mV extracted
+       (lead/signoff_1_sar_adc), held by the project row noise_budget (at most 0.85 mV).
        tests/test_comparator_noise.py checks the weighting.
    * - V3
      - Code 1002 converted as 1000 at tt, because the down drivers turned on about 100 ps before
@@ -213,9 +224,12 @@ estimated wire on each core node of the comparator.
      - Offset sigma 1.89 mV from 30 samples against 2 mV, and 2.79 ns at ss_cold before drawing.
      - medium
      - The resized comparator of V1.
-     - comparator_offset, 30 samples: 1.56 mV at tt (comparator/offset_tt), 1.47 mV at ss_cold
-       and 1.39 mV at ff_hot (``make offset-corners``, comparator/offset_corners). Decision time
-       2.13, 2.47 and 2.04 ns on the schematic (comparator/final_sinkfix).
+     - comparator_offset, 30 samples at tt: 1.56 mV on the schematic (comparator/offset_tt)
+       and 1.29 mV extracted (lead/signoff_1_sar_adc). ``make offset-corners`` on the
+       schematic: 1.47 mV at ss_cold and 1.39 mV at ff_hot (comparator/offset_corners).
+       Decision time at ss_cold 2.47 ns on the schematic with estimated wire
+       (comparator/final_sinkfix) and 2.95 ns extracted (lead/signoff_1_sar_adc), 0.05 ns
+       inside the row after eight layout attempts (layout notes).
    * - V7
      - bias_levels and sr_latch_function ran under no row.
      - low
@@ -232,15 +246,22 @@ estimated wire on each core node of the comparator.
      - high
      - measure/comparator_devices.py finds every device by its nets in the netlist being
        simulated and steps or sums every finger together. The layout labels the nets it needs.
-     - comparator_decision, offset_sensitivity and the threshold step run on the extracted
-       comparator (see the layout row of this table's last run).
+     - With the comparator's layout key in signoff/sar_adc.toml, comparator_decision,
+       comparator_noise, comparator_offset, offset_sensitivity and adc_codes ran on the
+       extracted comparator without an ngspice error (lead/signoff_1_sar_adc;
+       offset_sensitivity ran past its 15 minutes there on a loaded machine and now has 30).
+       offset_sensitivity stepped all twelve fingers of M1 together
+       (layout/v9_extracted_tt), and the threshold step did the same inside adc_codes
+       (lead/threshold_step). tests/test_comparator_devices.py checks the finder on an
+       extracted netlist.
    * - V10
      - half_tail patched the schematic only.
      - high
      - The patch plants ten fingers for M11 in the schematic and in the layout script alike, with
        ``make netlists layout`` as its build.
-     - signoff's faults check. On the schematic the fault gives 4.45, 5.54 and 3.99 ns
-       (comparator/fault_half_tail).
+     - signoff's faults check: half_tail fails decision_time on the extracted core at every
+       corner, 4.69 to 6.79 ns (layout/signoff_3), and is caught by `signoff run
+       signoff/sar_adc.toml` (lead/signoff_1_sar_adc, faults passed).
    * - V11
      - CI took 1476 s with adc_codes at 13 to 15 minutes a corner.
      - medium

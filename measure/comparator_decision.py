@@ -2,7 +2,6 @@
 """Decision time, latch margin, vtail droop and load current of the comparator_decision bench."""
 
 import os
-import subprocess
 import sys
 
 import numpy
@@ -182,13 +181,7 @@ def simulate(folder):
         template = handle.read()
     with open(netlist) as handle:
         text = deck(template, header, netlist, handle.read())
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ngspice.log")) as handle:
-        log = handle.read()
-    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
-        raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
+    comparator_devices.simulate(folder, text)
 
 
 def main():

@@ -4,7 +4,9 @@ An extracted netlist renumbers the devices and splits each drawn device into fin
 benches never name an instance. A role is a device type, its gate net and its two channel nets
 (either order, since extraction may swap drain and source), and it matches every finger."""
 
+import os
 import re
+import subprocess
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -36,6 +38,19 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation interrupted|failed!
 
 class DeviceError(Exception):
     pass
+
+
+def simulate(folder, text, log="ngspice.log"):
+    """Runs the deck text as run.sp in folder and returns its log; a failed run raises DeviceError."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", log], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, log)) as handle:
+        output = handle.read()
+    if done.returncode != 0 or FAILURE.search(output):
+        raise DeviceError(f"the simulation in {folder} failed, see {log} there")
+    return output
 
 
 def number(text):

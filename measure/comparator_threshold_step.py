@@ -90,14 +90,7 @@ def main():
         handle.write(cells)
     text = deck(texts[0], header, netlist, texts[1], texts[2])
     text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {os.path.join(folder, 'kit_cells.spice')}\n", 1)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "ngspice.log"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ngspice.log")) as handle:
-        log = handle.read()
-    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
-        raise MeasureError(f"the simulation in {folder} failed, see ngspice.log there")
+    log = comparator_devices.simulate(folder, text)
     for line in log.splitlines():
         if FIGURE.match(line):
             print(line.strip())

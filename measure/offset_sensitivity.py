@@ -4,7 +4,6 @@
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 
 import numpy
@@ -60,15 +59,7 @@ def close_deck(text, center, alters):
 
 
 def simulate(path, text):
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=path, capture_output=True, text=True)
-    with open(os.path.join(path, "run.log")) as handle:
-        log = handle.read()
-    if done.returncode != 0 or comparator_devices.FAILURE.search(log):
-        raise MeasureError(f"the simulation in {path} failed, see run.log there")
-    return log
+    return comparator_devices.simulate(path, text, log="run.log")
 
 
 def trip(path, vdd):

@@ -33,50 +33,85 @@ conversion logic.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sar_adc.toml` on the schematic netlists, the run
-that CI repeats at every landing. Worst means the worst of tt, ss_cold (ss, 1.08 V, -40 C) and
-ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. Nothing is extracted yet.
+Unless a row says otherwise, the figures come from `signoff run signoff/sar_adc.toml` on this
+design (run signoff_1_sar_adc under /work/runs/lead on the design machine), the run that CI
+repeats at every landing. The comparator is simulated from its extracted layout and every other
+block from its schematic, which signoff still labels "met on the schematic", so the tables say
+which figure depends on the drawn comparator. Worst means the worst of tt, ss_cold (ss, 1.08 V,
+-40 C) and ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. The
+[design review](doc/design_review.rst) keeps the findings behind these figures.
 
-| Row of the specification | Limit | Figure | Corner | Met |
-|---|---|---|---|---|
-| Decision time, 1 mV input | at most 3 ns | 2.79 ns | ss_cold (tt 2.47, ff_hot 2.29) | yes |
-| Offset sigma, 30 mismatch samples | at most 2 mV | 1.89 mV | tt | yes |
-| Eight codes at typical, worst error | at most 2 LSB | 2 LSB | tt | yes |
-| Eight codes at every corner, worst error | at most 4 LSB | 2 LSB | tt (ss_cold 1, ff_hot 1) | yes |
-| Power from vdd and vref, logic included | at most 200 uW | 114 uW | tt | yes |
-| DNL and INL (model) | 0.5 and 1 LSB | not built | | pending |
-| SNDR near Nyquist (model) | at least 56 dB | not built | | pending |
-| Model against transistors | within 1 LSB | not built | | pending |
-| Offset sigma predicted from 1% steps (stretch) | none | 1.77 mV | tt | printed |
-| Input-referred noise from .noise (stretch) | at most 0.4 mV | 1.31 mV | ss_cold (tt 0.72, ff_hot 0.76) | no |
-| SNDR (stretch) | at least 59 dB | not built | | pending |
-| Amplifier-phase pole, real part | below 0 | -83.9 MHz | ss_cold (tt -654, ff_hot -470) | yes |
-| Regeneration pole, real part | above 0 | 614 MHz | ss_cold (tt 680, ff_hot 747) | yes |
+| Row of the specification | Limit | Figure | Corner | Netlist | Met |
+|---|---|---|---|---|---|
+| Decision time, 1 mV input | at most 3 ns | 2.95 ns | ss_cold (tt 2.36, ff_hot 2.31) | comparator extracted | yes |
+| Offset sigma, 30 mismatch samples | at most 2 mV | 1.29 mV | tt | comparator extracted | yes |
+| Eight codes at typical, worst error | at most 2 LSB | 0 LSB | tt | comparator extracted | yes |
+| Eight codes at every corner, worst error | at most 4 LSB | 0 LSB | tt and ff_hot; ss_cold see below | comparator extracted | see below |
+| Power from vdd and vref, logic included | at most 200 uW | 123 uW | tt | comparator extracted | yes |
+| Amplifier-phase pole, real part | below 0 | -596 MHz | ss_cold (tt -634, ff_hot -689) | comparator extracted | yes |
+| Regeneration pole, real part | above 0 | 382 MHz | ss_cold (tt 421, ff_hot 447) | comparator extracted | yes |
+| Input-referred noise, fitted to the phase (stretch) | at most 0.4 mV | 0.32 mV | ff_hot (tt 0.28, ss_cold 0.25) | comparator extracted | yes |
+| Offset sigma predicted from 1% steps (stretch) | none | 1.37 mV | tt | comparator extracted, run layout/v9_extracted_tt | printed |
+| DNL and INL (model) | 0.5 and 1 LSB | not built | | | pending |
+| SNDR near Nyquist (model) | at least 56 dB | not built | | | pending |
+| Model against transistors | within 1 LSB | not built | | | pending |
+| SNDR (stretch) | at least 59 dB | not built | | | pending |
+| Logic bench, reset test and flow | see the specification | not built | | | pending |
 
-Seven of the eight test codes convert exactly at every corner. The input at code 1002 comes out
-as 1000 at tt and 1001 at ss_cold and ff_hot, each time from the decision of bit 1, whose residue is half an LSB.
-The logic takes 59 uW of the 114 uW at tt and the reference 21 uW. One adc_codes run takes about 15 minutes on one thread, and the whole of CI took 25 minutes on 8 cores.
+In signoff_1 the adc_codes run at ss_cold completed, but an overflow in the Newton steps of its
+operating point put an error line in its log, so signoff took no value, and cdac_tracking at
+ss_cold ran past its 10 minutes on a loaded machine. Both benches were mended (power is formed
+after the run, and cdac_tracking has 20 minutes) and run again at ss_cold (run ss_cold_rerun):
+SS_COLD_RERUN
+
+The comparator is also checked on its own by `signoff run signoff/comparator.toml` (run
+layout/signoff_3): DRC clean, LVS matched (60 devices), 152 fF of extracted wiring, and the
+decision time as above. That configuration ends in SIGNOFF OPEN, because the bench drives the
+extracted comparator through the schematics of bias, phase_gen and sr_latch, which are not drawn.
 
 The poles show the morphing at work. During the amplifier phase the diode-connected loads give a
 pole in the left half-plane, and once the cross-coupling switches close the dominant pole sits in
-the right half-plane, so the same stage regenerates. The noise figure is an estimate from .noise in
-the amplifier phase, because ngspice has no periodic noise analysis and its devices are silent in
-transient. It misses the stretch goal by about three times at ss_cold, and how much of the SNDR budget that costs is for the model to show.
+the right half-plane, so the same stage regenerates. The loads run at about a third of the input
+pair's gm/ID, so the amplifier phase gains 3.5 to 4.3 by its end, and the loads' offset and noise
+are divided by that gain. The noise figure scales the .noise estimate of the held amplifier phase
+by the one-pole variance factor of the phase's real length, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
 The project adds rows of its own for the block figures that the design review asked for.
 
-| Project row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| Tracking error after a full-scale step | at most 0.25 LSB | 0.129 LSB | ss_cold |
-| End of sampling, sample falling to drivers on | at most 1.5 ns | 1.16 ns | ss_cold |
-| Smallest gap in the end-of-sampling order | above 0 | 0.074 ns | ss_cold |
-| MSB settling error after 5.6 ns | at most 0.25 LSB | 0.045 LSB | ff_hot |
-| Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.058 LSB | ff_hot |
-| Safe-operating-area warnings of bootstrap and DAC | 0 | 0 | all |
-| Forward bias of an isolated p-well | at most 300 mV | 252 mV | ff_hot |
-| vtail droop as the tail turns on | at most 2% | 0.79% | ff_hot |
-| Latch threshold less the comparator's low level | at least 100 mV | 546 mV | ss_cold |
-| reset_b while sampling | at most 0.1 V | 0.28 mV | ff_hot |
+| Project row | Limit | Worst figure | Corner | Netlist |
+|---|---|---|---|---|
+| Gain at the end of the amplifier phase | at least 3 | 3.51 | ss_cold (tt 4.31, ff_hot 3.90) | comparator extracted |
+| Noise, the comparator's share of 56 dB | at most 0.85 mV | 0.32 mV | ff_hot | comparator extracted |
+| vtail droop as the tail turns on | at most 2% | 0.74% | ff_hot | comparator extracted |
+| Latch threshold less the comparator's low level | at least 100 mV | 545 mV | ss_cold | comparator extracted |
+| Tracking error after a full-scale step | at most 0.25 LSB | TRACK | ss_cold | schematic |
+| End of sampling, sample falling to drivers on | at most 1.5 ns | SEQ | ss_cold | schematic |
+| Smallest gap in the end-of-sampling order | above 0 | 0.075 ns | ff_hot | schematic |
+| MSB settling error after 5.6 ns | at most 0.25 LSB | 0.048 LSB | ff_hot | schematic |
+| Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.062 LSB | ff_hot | schematic |
+| Charge from vcm before the first evaluation | at most 0.1 LSB | 0.030 LSB | ff_hot | schematic |
+| vcm at the first evaluation after reset | at most 10 mV off | 0.86 mV | ff_hot | schematic |
+| Safe-operating-area lines of bootstrap and DAC | 0 | 0 | all | schematic |
+| Forward bias of an isolated p-well | at most 300 mV | 251 mV | ff_hot | schematic |
+| reset_b while sampling | at most 0.1 V | 0.37 mV | ff_hot | schematic |
+| Settled vcm | 0.49 to 0.51 V | 0.5001 V | ff_hot | schematic |
+| Settled vtail | 0.31 to 0.5 V | 0.334 V | ff_hot (ss_cold 0.470) | schematic |
+| SR latch delay | at most 0.25 ns | 0.204 ns | ss_cold | schematic |
+| SR latch hold error | at most 10 mV | 0.085 mV | ss_cold | schematic |
+| SR latch outputs with both inputs low | at least 0.97 V | 1.08 V | ss_cold | schematic |
+
+Runs outside CI, each recorded in the design notes or the design review:
+
+| Run | Result |
+|---|---|
+| `make shifted-inputs`, inputs 0.25 LSB off centre both ways, three corners | every code exact (lead/shifted_schematic, comparator schematic) |
+| `make offset-corners`, 30 samples | 1.47 mV at ss_cold, 1.39 mV at ff_hot (comparator/offset_corners, comparator schematic) |
+| `make threshold-step`, M1 stepped by 2 mV | see the design review, R5 and V8 |
+| `make crossings`, five crossings of the ranges | decision_time misses at ss, 1.08 V, 105 C (4.04 ns) and ff, 1.08 V, 105 C (3.27 ns), and bootstrap_soa prints two lines at ff, 1.32 V, -40 C; every other row met (lead/crossings, lead/crossings_extracted) |
+
+The comparator draws 35 uW at tt (comparator_decision, extracted), above the 25 uW that the plan
+gave it, and the logic 59 uW. One adc_codes run takes 15 to 20 minutes on one thread.
 
 ## Using the IP
 
@@ -102,7 +137,8 @@ conversion.
 ## Tools
 
 The project needs the tools of the machine image and the IHP SG13G2 kit under `$PDK_ROOT`
-(ngspice, xschem, Yosys and Python 3 with NumPy and pytest), and the sign-off command `signoff`.
+(ngspice, xschem, Yosys, KLayout, Magic, Netgen and Python 3 with NumPy and pytest), and the
+sign-off command `signoff`.
 `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which lists every figure not met yet
 and every part of the specification not built yet.
@@ -131,5 +167,6 @@ Both install the Python packages that they use. While designing, one bench at on
 | measure | Python measurements that the benches call |
 | tests | tests of the measurements, test inputs (cases) and planted faults (faults) |
 | signoff | sign-off configuration, the locked limits and the pending list |
+| layout | the comparator's KLayout script, the own LU.b and wide-metal check, and the picture script ([layout](doc/comparator_layout.png)) |
 | corners | the crossings of the supply, temperature and passive ranges, run by `make crossings` outside CI |
 | doc | design review, design notes and datasheet |

@@ -36,6 +36,23 @@ The run folders are under /work/runs/comparator/ and were made by these commands
 
 Every row that these benches feed is met at the three corners (decision_time, amp_gain, noise_budget and the stretch row noise, amplify_pole, regeneration_pole, vtail_droop, latch_margin and offset_sigma). The decision time is 2.47 ns at ss_cold against 3 ns, inside the 2.6 ns we aim at before the layout adds its wiring. amp_gain is at least 3.74 (ff_hot) against 3. The fitted noise is at most 0.39 mV against 0.85 mV (aim 0.6), which also meets the 0.4 mV stretch row, though by only 14 uV at ff_hot. Every one of the 90 offset samples was measured. At tt the offset sigma of 1.56 mV is just inside the 1.6 mV aim, but a 30-sample sigma spreads by about 13%, so the estimate cannot tell the two apart.
 
+The drawn comparator, simulated from its extracted layout with the other blocks as schematics (run /work/runs/lead/signoff_1_sar_adc, `signoff run signoff/sar_adc.toml`), gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision_time_ns | 2.36 | 2.95 | 2.31 |
+| amp_gain | 4.31 | 3.51 | 3.90 |
+| vn_mv_rms (fitted to the phase) | 0.28 | 0.25 | 0.32 |
+| amp_pole_mhz | -634 | -596 | -689 |
+| latch_pole_mhz | 421 | 382 | 447 |
+| latch_margin_mv | 611 | 545 | 687 |
+| vtail_droop_pct | 0.42 | 0.21 | 0.74 |
+| load_current_ua | 15.7 | 2.45 | 34.7 |
+| comparator_power_uw | 35.3 | 26.0 | 55.7 |
+| offset sigma, 30 samples (mV) | 1.29 | | |
+
+The wiring costs 0.2 to 0.5 ns of decision time and leaves 0.05 ns of margin at ss_cold (the layout notes give the attempts). amp_gain at ss_cold falls from 6.2 to 3.5, because the extra capacitance on the core nodes slows their slew in the amplifier phase. offset_sensitivity on the extracted core predicts 1.37 mV (/work/runs/layout/v9_extracted_tt).
+
 offset_sensitivity agrees with the mismatch run at tt (1.54 against 1.56 mV). It puts 1.23 mV on the input pair, 0.61 mV on the loads (m7_vth_sensitivity -0.28) and 0.69 mV on the switches together, of which 0.52 mV is the PMOS halves of the diode switches (M3b/M4b) and 0.41 mV their NMOS halves. The pair and the loads sit on their budgets of 1.2 and 0.6 mV. The switches take more than their 0.3 mV, and they are the first place to look if the offset needs more margin.
 
 comparator_decision and offset_sensitivity write their own decks, and make threshold-step runs adc_codes through measure/comparator_threshold_step.py. All three find the devices by their nets through measure/comparator_devices.py, in whichever netlist is simulated, and step or sum every finger of a device together. The extracted netlist must therefore keep the net names core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the layout labels them. The sensitivity_tt run found every device this way on the schematic and ran all its decks (the nominal run, the 16 steps and the close ramp of each) without an ngspice error. It was not run on an extracted netlist.
