@@ -65,7 +65,7 @@ shifted-inputs: setup all
 
 threshold-step: setup all
 	signoff sim signoff/sar_adc.toml threshold_step --corner tt --at m1_threshold_shift=0.002 \
-		--at input_shift=0.4,0.75 -j 2 --out build/signoff/threshold_step
+		--at input_shift=0.1,0.25,0.4,0.75 -j 4 --out build/signoff/threshold_step
 
 # the offset row's 30 mismatch samples at the two extreme corners, two runs at a time
 offset-corners: setup all

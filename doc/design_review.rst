@@ -64,13 +64,17 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - phase_gen holds the comparator in reset while sample is high.
      - phase_gen holds reset_b low while sample is high (project row reset_while_sampling,
-       0.28 mV at most). ``make threshold-step`` runs adc_codes at tt with M1's delvto raised by
-       2 mV by `alter`. Every one of the eight codes moved by exactly -1 against the run without
-       the step, with gear and with trapezoidal integration alike. The slow-ramp sensitivity of M1 (0.996 from offset_sensitivity) gives 1.99 mV
-       at the comparator, 2.15 mV or 1.10 LSB at the input with the attenuation of 0.927, which
-       predicts a shift of -1 at the code centres. Code-centre inputs resolve the shift only to
-       0.5 LSB, so the match within 0.25 LSB is not shown yet. The target exits 1 because the
-       shifted codes miss codes_typical, as they should.
+       0.37 mV at most, lead/signoff_1_sar_adc). ``make threshold-step`` runs adc_codes at
+       tt on the extracted comparator with M1's delvto raised by 2 mV on all twelve fingers.
+       The slow-ramp sensitivity of M1 (1.004, layout/v9_extracted_tt) gives 2.01 mV at the
+       comparator, or 1.11 LSB at the input with the attenuation of 0.927. With every input
+       moved by 0.10 LSB from its code centre all eight codes fell by 1, at 0.25 LSB five of
+       them did, and at 0.40 and 0.75 LSB none fell below the unshifted centre code
+       (lead/threshold_step_0.1, threshold_step_0.25, threshold_step). The step therefore
+       moves the thresholds by 0.75 to 0.9 LSB for five codes and 0.6 to 0.75 LSB for the
+       other three, about 0.3 LSB short of the prediction, and the match within 0.25 LSB is
+       not shown. The nominal offset (-0.08 mV, 0.04 LSB) does not account for it, and the
+       cause is not found. The miss stays in signoff/pending.
    * - R6
      - tail_gate was switched from an undecoupled vtail, which drooped by 10 to 19% at each rising
        edge and recovered in 1 to 7 ns.
@@ -88,7 +92,7 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - Transmission-gate top-plate switch, and the whole tracking loop at most 7.5 ns at ss_cold.
      - cdac_tracking, with both bootstraps and arrays, the bias cell and a full-scale step
        through 100 ohm, gives track_error_lsb 0.0030 at tt and 0.0067 at ff_hot
-       (lead/signoff_1_sar_adc) and TRACKSS at ss_cold (lead/ss_cold_rerun), held by the
+       (lead/signoff_1_sar_adc) and 0.129 at ss_cold (lead/ss_cold_rerun), held by the
        project row tracking_error (at most 0.25 LSB). adc_codes alternates its inputs
        between the ends of the range.
    * - R8
@@ -117,9 +121,11 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - medium
      - Top level at most 5 minutes a corner with no forced small step, offset samples coarse then
        fine, model at most 10 minutes.
-     - One whole run of .ci/run in a clean clone with an empty HOME, on 8 cores, took 1481 s. In
-       build/signoff/sar_adc/report.json the spec check took 1463 s and the fault half_tail 12.5 s.
-       The three adc_codes runs, about 15 minutes each on one thread, set the length. The report
+     - The landing of the first cut took 1481 s for one whole run of .ci/run in a clean
+       clone with an empty HOME on 8 cores (spec 1463 s, fault half_tail 12.5 s). With the
+       extracted comparator, `signoff run signoff/sar_adc.toml` took 2280 s on a machine
+       loaded by other runs (spec 2240 s, faults 39 s, lead/signoff_1_sar_adc). The three
+       adc_codes runs, 15 to 20 minutes each on one thread, set the length (V11). The report
        gives no seconds for a single bench, so those were not read.
    * - R11
      - A late comparator was said to leave the previous decision in the latch, but both outputs
@@ -213,13 +219,15 @@ estimated wire on each core node of the comparator.
      - adc_codes stopped with timestep too small for inputs moved by +0.25 LSB (trapezoidal, tt).
      - medium
      - The circuit, not the deck. On the first cut every stop fell 1.7 to 2.2 ns after a rising
-       clock edge, and no solver setting of fourteen tried completed the case except gear at
-       reltol=1e-3 with trtol=2 or a 10 ps step (see the sar_adc notes). With the V3 and V4
+       clock edge, and of sixteen solver settings tried only gear at reltol=1e-4, and gear at
+       reltol=1e-3 with trtol=2, completed the case (see the sar_adc notes). With the V3 and V4
        repairs and the old comparator, CI's trapezoidal setting completes it (lead/isolate_oldcomp,
-       1208 s), so the breakdown came from the top plate dipping below ground, not from the
-       comparator.
+       1208 s), so this breakdown came from the top plate dipping below ground, not from the
+       comparator. Without its 100 ps step, trapezoidal still stops on the repaired circuits
+       (V11), so the deck keeps the bounded step.
      - ``make shifted-inputs`` at tt, ss_cold and ff_hot, inputs moved by -0.25 and +0.25 LSB:
-       every code exact in all six runs (lead/shifted_schematic).
+       every code exact in all six runs (lead/shifted_schematic, comparator schematic, before
+       the layout key was added).
    * - V6
      - Offset sigma 1.89 mV from 30 samples against 2 mV, and 2.79 ns at ss_cold before drawing.
      - medium
@@ -240,7 +248,10 @@ estimated wire on each core node of the comparator.
      - low
      - ``make threshold-step`` steps M1's threshold by 2 mV with the inputs moved by 0.40 and
        0.75 LSB, which brackets the predicted shift within 0.25 LSB.
-     - See R5.
+     - Inputs moved by 0.10, 0.25, 0.40 and 0.75 LSB with M1 stepped by 2 mV (see R5). The
+       shift is 0.6 to 0.9 LSB against 1.11 LSB predicted, so the slow-ramp offset and the
+       in-converter threshold differ by about 0.3 LSB for this step. Listed in
+       signoff/pending.
    * - V9
      - Benches that find comparator devices by name stop on the extracted netlist.
      - high
@@ -267,7 +278,10 @@ estimated wire on each core node of the comparator.
      - medium
      - None that reaches the plan's 5 minutes. Solver options leave the per-point device load,
        which takes about 85% of the run, as it is (attempts and seconds in the sar_adc notes).
-     - The seconds of each check of the last CI run are below under R10.
+     - Trapezoidal integration at reltol=1e-3 without the forced step, on the repaired
+       circuits with the extracted comparator, stopped with timestep too small at 625 ns
+       (tt), 224 ns (ss_cold) and 9 ns (ff_hot) (lead/probe_trap), so CI keeps its 100 ps
+       step. The seconds of each check are under R10.
    * - V12
      - The crossings with opposite passives need corners outside the locked set.
      - low

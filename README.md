@@ -46,7 +46,7 @@ which figure depends on the drawn comparator. Worst means the worst of tt, ss_co
 | Decision time, 1 mV input | at most 3 ns | 2.95 ns | ss_cold (tt 2.36, ff_hot 2.31) | comparator extracted | yes |
 | Offset sigma, 30 mismatch samples | at most 2 mV | 1.29 mV | tt | comparator extracted | yes |
 | Eight codes at typical, worst error | at most 2 LSB | 0 LSB | tt | comparator extracted | yes |
-| Eight codes at every corner, worst error | at most 4 LSB | 0 LSB | tt and ff_hot; ss_cold see below | comparator extracted | see below |
+| Eight codes at every corner, worst error | at most 4 LSB | 0 LSB | every corner (ss_cold from run ss_cold_rerun, see below) | comparator extracted | yes |
 | Power from vdd and vref, logic included | at most 200 uW | 123 uW | tt | comparator extracted | yes |
 | Amplifier-phase pole, real part | below 0 | -596 MHz | ss_cold (tt -634, ff_hot -689) | comparator extracted | yes |
 | Regeneration pole, real part | above 0 | 382 MHz | ss_cold (tt 421, ff_hot 447) | comparator extracted | yes |
@@ -62,7 +62,7 @@ In signoff_1 the adc_codes run at ss_cold completed, but an overflow in the Newt
 operating point put an error line in its log, so signoff took no value, and cdac_tracking at
 ss_cold ran past its 10 minutes on a loaded machine. Both benches were mended (power is formed
 after the run, and cdac_tracking has 20 minutes) and run again at ss_cold (run ss_cold_rerun):
-SS_COLD_RERUN
+every code exact (worst error 0 LSB, 99 uW), and the cdac rows as in the table below.
 
 The comparator is also checked on its own by `signoff run signoff/comparator.toml` (run
 layout/signoff_3): DRC clean, LVS matched (60 devices), 152 fF of extracted wiring, and the
@@ -85,8 +85,8 @@ The project adds rows of its own for the block figures that the design review as
 | Noise, the comparator's share of 56 dB | at most 0.85 mV | 0.32 mV | ff_hot | comparator extracted |
 | vtail droop as the tail turns on | at most 2% | 0.74% | ff_hot | comparator extracted |
 | Latch threshold less the comparator's low level | at least 100 mV | 545 mV | ss_cold | comparator extracted |
-| Tracking error after a full-scale step | at most 0.25 LSB | TRACK | ss_cold | schematic |
-| End of sampling, sample falling to drivers on | at most 1.5 ns | SEQ | ss_cold | schematic |
+| Tracking error after a full-scale step | at most 0.25 LSB | 0.129 LSB | ss_cold (ss_cold_rerun) | schematic |
+| End of sampling, sample falling to drivers on | at most 1.5 ns | 1.35 ns | ss_cold (ss_cold_rerun) | schematic |
 | Smallest gap in the end-of-sampling order | above 0 | 0.075 ns | ff_hot | schematic |
 | MSB settling error after 5.6 ns | at most 0.25 LSB | 0.048 LSB | ff_hot | schematic |
 | Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.062 LSB | ff_hot | schematic |
@@ -107,7 +107,7 @@ Runs outside CI, each recorded in the design notes or the design review:
 |---|---|
 | `make shifted-inputs`, inputs 0.25 LSB off centre both ways, three corners | every code exact (lead/shifted_schematic, comparator schematic) |
 | `make offset-corners`, 30 samples | 1.47 mV at ss_cold, 1.39 mV at ff_hot (comparator/offset_corners, comparator schematic) |
-| `make threshold-step`, M1 stepped by 2 mV | see the design review, R5 and V8 |
+| `make threshold-step` and its finer shifts, M1 stepped by 2 mV | codes move by 0.6 to 0.9 LSB against 1.11 LSB predicted from the slow ramp, so the match within 0.25 LSB is not shown (design review, R5 and V8) |
 | `make crossings`, five crossings of the ranges | decision_time misses at ss, 1.08 V, 105 C (4.04 ns) and ff, 1.08 V, 105 C (3.27 ns), and bootstrap_soa prints two lines at ff, 1.32 V, -40 C; every other row met (lead/crossings, lead/crossings_extracted) |
 
 The comparator draws 35 uW at tt (comparator_decision, extracted), above the 25 uW that the plan

@@ -24,8 +24,13 @@ with the number of timepoints and solver options can only trade points for robus
 Fix: adc_codes runs with trapezoidal integration at reltol=1e-3 and a maximum step of 100 ps
 (`tran 1n 1632n 0 100p`). It takes 15 to 20 minutes a corner on one thread, against the plan's 5.
 
-Run: adc_codes at tt, ss_cold and ff_hot in CI. The seconds of the last CI run are in the design
-review (R10).
+Trapezoidal at reltol=1e-3 without the 100 ps step would take about half the time, but on the
+repaired circuits with the extracted comparator it still stops with "timestep too small", at
+625 ns (tt), 224 ns (ss_cold) and 9 ns (ff_hot), each time in an isolbox diode of the P bootstrap
+(/work/runs/lead/probe_trap, 323 s for the three).
+
+Run: adc_codes at tt, ss_cold and ff_hot in CI. The seconds of the last whole run are in the
+design review (R10).
 
 ## Timestep too small with shifted inputs
 
