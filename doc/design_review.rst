@@ -122,11 +122,13 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - Top level at most 5 minutes a corner with no forced small step, offset samples coarse then
        fine, model at most 10 minutes.
      - The landing of the first cut took 1481 s for one whole run of .ci/run in a clean
-       clone with an empty HOME on 8 cores (spec 1463 s, fault half_tail 12.5 s). With the
-       extracted comparator, `signoff run signoff/sar_adc.toml` took 2280 s on a machine
-       loaded by other runs (spec 2240 s, faults 39 s, lead/signoff_1_sar_adc). The three
-       adc_codes runs, 15 to 20 minutes each on one thread, set the length (V11). The report
-       gives no seconds for a single bench, so those were not read.
+       clone with an empty HOME on 8 cores (spec 1463 s, fault half_tail 12.5 s). This
+       landing's clean-clone run took 1791 s (/work/runs/ci1): for signoff/comparator.toml
+       DRC 6.8 s, LVS 0.8 s, extraction 0.8 s, spec 34.9 s and faults 32.2 s, and for
+       signoff/sar_adc.toml spec 1661 s and faults 43 s, with every figure as in
+       lead/signoff_1_sar_adc. The three adc_codes runs, 15 to 20 minutes each on one
+       thread, set the length (V11). The report gives no seconds for a single bench, so
+       those were not read.
    * - R11
      - A late comparator was said to leave the previous decision in the latch, but both outputs
        sit below the NAND threshold during amplification, so the latch reads q = qb = 1.

@@ -35,7 +35,8 @@ conversion logic.
 
 Unless a row says otherwise, the figures come from `signoff run signoff/sar_adc.toml` on this
 design (run signoff_1_sar_adc under /work/runs/lead on the design machine), the run that CI
-repeats at every landing. The comparator is simulated from its extracted layout and every other
+repeats at every landing. The clean-clone CI run of this landing (ci1, 1791 s) gave the same
+figures. The comparator is simulated from its extracted layout and every other
 block from its schematic, which signoff still labels "met on the schematic", so the tables say
 which figure depends on the drawn comparator. Worst means the worst of tt, ss_cold (ss, 1.08 V,
 -40 C) and ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. The
@@ -51,7 +52,7 @@ which figure depends on the drawn comparator. Worst means the worst of tt, ss_co
 | Amplifier-phase pole, real part | below 0 | -596 MHz | ss_cold (tt -634, ff_hot -689) | comparator extracted | yes |
 | Regeneration pole, real part | above 0 | 382 MHz | ss_cold (tt 421, ff_hot 447) | comparator extracted | yes |
 | Input-referred noise, fitted to the phase (stretch) | at most 0.4 mV | 0.32 mV | ff_hot (tt 0.28, ss_cold 0.25) | comparator extracted | yes |
-| Offset sigma predicted from 1% steps (stretch) | none | 1.37 mV | tt | comparator extracted, run layout/v9_extracted_tt | printed |
+| Offset sigma predicted from 1% steps (stretch) | none | 1.36 mV | tt | comparator extracted, the clean-clone CI run ci1 | printed |
 | DNL and INL (model) | 0.5 and 1 LSB | not built | | | pending |
 | SNDR near Nyquist (model) | at least 56 dB | not built | | | pending |
 | Model against transistors | within 1 LSB | not built | | | pending |
