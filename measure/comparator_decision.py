@@ -8,7 +8,7 @@ import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import comparator_devices  # noqa: E402
-from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
+from measure.waveforms import MeasureError, crossings, read_wrdata, spans  # noqa: E402
 
 COLUMNS = [
     "reset_b", "amplify", "q", "qb", "outp", "outn", "inp", "inn",
@@ -30,21 +30,14 @@ def value_at(time, signal, moment):
 
 def cycles(time, waves, vdd):
     """(start, end) of every evaluation, from reset_b rising to reset_b falling."""
-    rises = crossings(time, waves["reset_b"], vdd / 2, True)
-    falls = crossings(time, waves["reset_b"], vdd / 2, False)
-    spans = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            spans.append((rise, later[0]))
-    return spans
+    return spans(crossings(time, waves["reset_b"], vdd / 2, True), crossings(time, waves["reset_b"], vdd / 2, False))
 
 
 def judged_cycles(time, waves, vdd):
-    spans = cycles(time, waves, vdd)
-    if len(spans) <= SETTLE_CYCLES:
-        raise MeasureError(f"{len(spans)} evaluations, more than {SETTLE_CYCLES} needed")
-    return spans[SETTLE_CYCLES:]
+    found = cycles(time, waves, vdd)
+    if len(found) <= SETTLE_CYCLES:
+        raise MeasureError(f"{len(found)} evaluations, more than {SETTLE_CYCLES} needed")
+    return found[SETTLE_CYCLES:]
 
 
 def decision(time, waves, vdd, start, end):
@@ -138,12 +131,12 @@ def load_current(time, waves, vdd):
 
 def supply_power(time, waves, vdd):
     """Average power of the comparator branch over the judged cycles, firing every cycle."""
-    spans = judged_cycles(time, waves, vdd)
-    period = spans[1][0] - spans[0][0] if len(spans) > 1 else None
+    judged = judged_cycles(time, waves, vdd)
+    period = judged[1][0] - judged[0][0] if len(judged) > 1 else None
     if period is None:
         raise MeasureError("one judged cycle gives no period")
-    window = (time >= spans[0][0]) & (time <= spans[0][0] + period * (len(spans) - 1))
-    average = numpy.trapezoid(waves["supply_current"][window], time[window]) / (period * (len(spans) - 1))
+    window = (time >= judged[0][0]) & (time <= judged[0][0] + period * (len(judged) - 1))
+    average = numpy.trapezoid(waves["supply_current"][window], time[window]) / (period * (len(judged) - 1))
     return vdd * average
 
 

@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import comparator_poles  # noqa: E402
-from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
+from measure.waveforms import MeasureError, crossings, read_wrdata, spans  # noqa: E402
 
 COLUMNS = ["reset_b", "amplify", "inp", "inn", "core_p", "core_n"]
 SETTLE_CYCLES = 2
@@ -18,13 +18,7 @@ LEAST_INPUT = 0.1e-3
 
 def phases(time, waves, vdd):
     """(reset_b rising, amplify falling) of every evaluation after the first SETTLE_CYCLES."""
-    rises = crossings(time, waves["reset_b"], vdd / 2, True)
-    falls = crossings(time, waves["amplify"], vdd / 2, False)
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            found.append((rise, later[0]))
+    found = spans(crossings(time, waves["reset_b"], vdd / 2, True), crossings(time, waves["amplify"], vdd / 2, False))
     if len(found) < SETTLE_CYCLES + 2:
         raise MeasureError(f"{len(found)} amplifier phases, at least {SETTLE_CYCLES + 2} needed")
     return found[SETTLE_CYCLES:]

@@ -20,6 +20,16 @@ def read_wrdata(path, names):
     return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def spans(starts, ends):
+    """Each start paired with the first end after it; a start with no later end is dropped."""
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            found.append((start, later[0]))
+    return found
+
+
 def crossings(time, signal, level, rising):
     """Interpolated times where signal passes level in the given direction."""
     above = signal > level
