@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic layout picture test signoff check shifted-inputs threshold-step offset-corners crossings clean
+.PHONY: all setup netlists logic layout picture test signoff check model model-long shifted-inputs threshold-step offset-corners crossings clean
 
 all: netlists logic layout
 
@@ -59,6 +59,15 @@ signoff: setup all
 check: test signoff
 
 # longer runs outside CI, whose results are recorded in doc/design_review.rst
+CORNER ?= tt
+
+# the model at one corner with its block runs, without the transistor run
+model: setup all
+	signoff sim signoff/sar_adc.toml model_alone --corner $(CORNER) --out build/signoff/model
+
+model-long: setup all
+	signoff sim signoff/sar_adc.toml model_long --corner $(CORNER) --out build/signoff/model_long
+
 shifted-inputs: setup all
 	signoff sim signoff/sar_adc.toml adc_codes --corner tt,ss_cold,ff_hot --at input_shift=-0.25,0.25 -j 6 \
 		--out build/signoff/shifted_inputs
