@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic layout picture test signoff check shifted-inputs threshold-step offset-corners crossings clean
+.PHONY: all setup netlists logic layout picture test signoff check logic-sim shifted-inputs threshold-step offset-corners crossings clean
 
 all: netlists logic layout
 
@@ -57,6 +57,10 @@ signoff: setup all
 	done
 
 check: test signoff
+
+# the logic's testbenches in Icarus, as signoff runs them
+logic-sim:
+	$(PYTHON) measure/logic_sim.py
 
 # longer runs outside CI, whose results are recorded in doc/design_review.rst
 shifted-inputs: setup all

@@ -247,6 +247,7 @@ module logic_sim;
             if (cycle == 2) begin
                 held_difference = pending_difference;
                 predict(held_difference, expected_code, expected_read_late, expected_cut_late, held_clear);
+                if (!held_clear) fail("held input inside a margin");
                 if (expected_read_late == 0 && expected_code != ideal_code(held_difference))
                     fail($sformatf("reference %0d against floor %0d", expected_code, ideal_code(held_difference)));
                 seen_read_late = 0;
@@ -268,9 +269,10 @@ module logic_sim;
         integer cut_seen;
 
         cut_seen = dut.comparator.late - cut_at_start;
-        if (data !== expected_code[9:0]) wrong_codes++;
-        if (data !== expected_code[9:0])
+        if (data !== expected_code[9:0]) begin
+            wrong_codes++;
             fail($sformatf("input %0.4f LSB gave %0d, expected %0d", held_difference / lsb, data, expected_code));
+        end
         if (seen_read_late != expected_read_late)
             fail($sformatf("input %0.4f LSB: %0d decisions late at the falling edge, expected %0d",
                            held_difference / lsb, seen_read_late, expected_read_late));
@@ -366,7 +368,10 @@ module logic_sim;
         wait (conversions >= target);
         stopping = 1;
         repeat (3) @(posedge clk);
+        report();
+    end
 
+    task automatic report;
         if (late_inputs && late_decisions == 0) fail("no late decision occurred");
         $display("wrong codes: %0d, codes moved by late decisions: %0d, decisions cut short by reset_b: %0d",
                  wrong_codes, changed_codes, cut_decisions);
@@ -374,13 +379,14 @@ module logic_sim;
         $display("conversions = %0d", conversions);
         $display("late_decisions = %0d", late_decisions);
         $finish;
-    end
+    endtask
 
-    // twice the run's length, so a stall is reported instead of hanging
+    // A stalled converter ends the run at twice its length, as a failure.
     initial begin
         #1;
         #(2.0 * (target + 10) * 28.0 * HalfPeriod);
-        $fatal(1, "logic_sim: time-out with %0d conversions", conversions);
+        fail($sformatf("time-out with %0d conversions", conversions));
+        report();
     end
 
 endmodule

@@ -48,6 +48,16 @@ def parse_figures(text, names):
     return found
 
 
+def judge_reset(text):
+    """Figures of the reset test, which counts only if every instance started unknown."""
+    reset = parse_figures(text, RESET_FIGURES)
+    if reset["checks"] == 0:
+        raise BenchError("the reset test checked nothing")
+    if reset["unknown_start"] != RESET_INSTANCES:
+        raise BenchError("the reset test did not start every instance from unknown registers")
+    return reset
+
+
 def run_step(command, log, seconds):
     """Run one tool, keep its output in log, and return that output."""
     try:
@@ -112,13 +122,8 @@ def measure(folder, conversions, late_conversions):
             totals[key] += figures[key]
 
     output, seconds = simulate(reset_image, folder / "reset.log", IDEAL, [])
-    reset = parse_figures(output, RESET_FIGURES)
+    reset = judge_reset(output)
     print(f"logic_sim: reset test, {reset['checks']} checks in {seconds:.1f} s", file=sys.stderr)
-    if reset["checks"] == 0:
-        raise BenchError("the reset test checked nothing")
-    if reset["unknown_start"] != RESET_INSTANCES:
-        raise BenchError("the reset test did not start every instance from unknown registers")
-
     return {**totals, "unknown_outputs": reset["unknown_outputs"]}
 
 
