@@ -84,7 +84,7 @@ would not. The test shows that reset sets every output, not that the netlist doe
 tests/faults/early_valid.patch drops `&& converting` from the next value of valid. Reset leaves the
 cycle count one short of the end of a conversion, so with the patch the first falling edge after
 every reset raises valid with no conversion behind it. The testbench reports one failure for each
-reset, 8 in all (run fault_early_valid), against none without the patch (run 1). The [[fault]]
+reset, 8 in all (run fault_early_valid_2), against none without the patch (run 2). The [[fault]]
 early_valid in signoff/sar_adc.toml and test_planted_fault_is_caught run the same check.
 
 We also ran scratch copies with other slips, none of which is committed:
@@ -101,10 +101,10 @@ We also ran scratch copies with other slips, none of which is committed:
 | Run | Seconds |
 |---|---|
 | Compiling both testbenches | 0.1 |
-| ideal, 2000 conversions | 2.4 to 3.5 |
+| ideal, 2000 conversions | 2.4 to 3.5, 7.0 on a loaded machine |
 | late, 500 conversions | 0.8 |
 | Reset test | 0.1 |
-| `signoff sim signoff/sar_adc.toml logic_sim --corner tt` | 5.1 |
+| `signoff sim signoff/sar_adc.toml logic_sim --corner tt` | 5.1 to 6.3 |
 
 The runs are under /work/runs/logic on the design machine.
 
