@@ -251,7 +251,7 @@ module logic_sim;
                 if (expected_read_late == 0 && expected_code != ideal_code(held_difference))
                     fail($sformatf("reference %0d against floor %0d", expected_code, ideal_code(held_difference)));
                 seen_read_late = 0;
-                cut_at_start = dut.comparator.late;
+                cut_at_start = dut.comparator.cut_short;
                 converting = 1;
             end
 
@@ -268,7 +268,7 @@ module logic_sim;
     task automatic check_conversion;
         integer cut_seen;
 
-        cut_seen = dut.comparator.late - cut_at_start;
+        cut_seen = dut.comparator.cut_short - cut_at_start;
         if (data !== expected_code[9:0]) begin
             wrong_codes++;
             fail($sformatf("input %0.4f LSB gave %0d, expected %0d", held_difference / lsb, data, expected_code));

@@ -17,7 +17,9 @@ module comparator_model
     real tau;
     integer noise_seed;
     integer evaluation;
-    integer late;
+    // evaluations that reset ended before a decision; the logic reads a late 1 from the
+    // falling clock edge on, release_delay earlier, so it sees more late decisions than this
+    integer cut_short;
     integer this_evaluation;
     real difference;
     real decision_time;
@@ -29,7 +31,7 @@ module comparator_model
         tau = lookup("decision_tau_s") * 1e9;
         noise_seed = option("noise_seed", 1) * 2 + 2;
         evaluation = 0;
-        late = 0;
+        cut_short = 0;
         outp = 1'b1;
         outn = 1'b1;
     end
@@ -58,7 +60,7 @@ module comparator_model
             if (difference > 0.0) outp = 1'b1;
             else outn = 1'b1;
         end else begin
-            late = late + 1;
+            cut_short = cut_short + 1;
         end
     end
 
