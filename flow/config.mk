@@ -15,9 +15,10 @@ export FLOW_VARIANT = base
 export NUM_CORES = 2
 
 # floorplan
-# 70 x 70 um of core for about 1,900 um2 of cells, inside the 17.5 um that the power ring takes
+# 18 rows of 146 sites inside the 17.5 um that the platform's power ring takes. Synthesis gives
+# 2,320 um2 of cells (49%), and the flow's buffers bring it to 2,890 um2.
 export DIE_AREA = 0 0 105.6 105.84
-export CORE_AREA = 17.76 17.64 87.84 88.20
+export CORE_AREA = 17.76 18.90 87.84 86.94
 export PLACE_DENSITY = 0.55
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 

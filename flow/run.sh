@@ -3,6 +3,11 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${FLOW_HOME:?must name the flow folder of OpenROAD-flow-scripts}"
+for tool in make yosys openroad klayout python3; do
+    command -v "$tool" > /dev/null || { echo "$tool is not installed" >&2; exit 1; }
+done
 work=$root/build/flow
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 rules=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules
@@ -10,7 +15,10 @@ results=$work/results/ihp-sg13g2/sar_logic/base
 
 # fresh run, so that no report outlives its design
 rm -rf "$work"
-mkdir -p "$work/sta"
+mkdir -p "$work/sta" "$work/home"
+
+# KLayout and Yosys keep state in HOME, which CI leaves empty, so they get one inside the build.
+export HOME="$work/home"
 start=$(date +%s)
 
 cd "$work"

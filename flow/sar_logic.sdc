@@ -15,7 +15,7 @@ set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y [get_ports decision]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
 
 # The SR latch after the comparator settles at most 3.5 ns after the rising edge (0.3 ns from clk
-# to the comparator's start and 3 ns of decision at ss_cold), and not before 0.3 ns.
+# to the comparator's start, at most 3 ns of decision and the latch itself), and not before 0.3 ns.
 set_input_delay -clock clk -max 3.5 [get_ports decision]
 set_input_delay -clock clk -min 0.3 [get_ports decision]
 
