@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic layout picture flow test signoff check shifted-inputs threshold-step offset-corners crossings clean
+.PHONY: all setup netlists logic layout picture test signoff check shifted-inputs threshold-step offset-corners crossings clean
 
 all: netlists logic layout
 
@@ -45,6 +45,7 @@ $(LOGIC): build/logic/sar_logic.json synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
 
 # sar_logic through OpenROAD to a routed layout and its timing, under build/flow; the bench logic_flow runs it too
+.PHONY: flow
 flow:
 	sh flow/run.sh
 
