@@ -38,7 +38,7 @@ measure/logic_flow.py reads the route log (last count of routing violations, las
 
 ## Results
 
-Run: `signoff sim signoff/sar_adc.toml logic_flow --corner tt --out /work/runs/flow/2/`, with HOME empty. The flow took 66 s and the timing 1 s. Every run with these settings gave the same figures.
+Run: `signoff sim signoff/sar_adc.toml logic_flow --corner tt --out /work/runs/flow/3/`, with HOME empty, 78 s in all. The flow took 77 s and the timing of both corners under a second. The earlier runs with these settings (/work/runs/flow/1 and 2, 66 to 84 s) gave the same figures.
 
 | Figure | Slow | Fast | Reported |
 |---|---|---|---|
