@@ -44,6 +44,11 @@ build/logic/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.tcl
 $(LOGIC): build/logic/sar_logic.json synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
 
+# sar_logic through OpenROAD to a routed layout and its timing, under build/flow; the bench logic_flow runs it too
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
