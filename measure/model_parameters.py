@@ -39,7 +39,7 @@ FIT_SPAN = (0.02, 0.6)
 # sampler: a sine near Nyquist, one phase of it per sample
 SINE_FREQUENCY = 2.49e6
 SINE_LEVEL_DB = -0.5
-SAMPLE_PHASES = 10
+SAMPLE_PHASES = 16
 SAMPLER_RUNS = 2
 HOLD = 12e-9
 RATE = 5e6
@@ -109,8 +109,8 @@ def array_capacitors(netlist_text, cell="cdac"):
             copies = values.get("m", "1")
             if not re.fullmatch(r"\d+", copies):
                 raise MeasureError(f"{name} has m={copies}, not a whole number")
-            capacitors.append((name, nets, comparator_devices.number(values["w"]) * 1e6,
-                               comparator_devices.number(values["l"]) * 1e6, int(copies)))
+            width, length = (round(comparator_devices.number(values[key]) * 1e6, 6) for key in ("w", "l"))
+            capacitors.append((name, nets, width, length, int(copies)))
         elif model in comparator_devices.MODELS and len(nets) == 4:
             devices.append(nets)
         elif model in cells and model.startswith("sg13g2_"):
@@ -586,7 +586,11 @@ def simulate(folder, name, text, fresh):
 
 
 def comparator_runs(folder, header, netlist, vdd, fresh):
-    """Threshold from the offset ramps, then decision times around it."""
+    """Threshold from the offset ramps, then decision times around it.
+
+    The threshold is the comparator's own v(inp) - v(inn) above which q falls, that is above which
+    it takes inp as the higher input. In the converter inp is top_n, so decision = 1 needs
+    v(top_n) - v(top_p) above the threshold."""
     if fresh:
         template = read_text(os.path.join(ROOT, "benches", "comparator_offset.sp"))
         text = offset_sensitivity.deck(template, header, netlist, [])
@@ -640,10 +644,10 @@ def measure(folder, fresh=True):
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {
-            "settle": pool.submit(settle_run, folder, header, netlist, vdd, vref, fresh),
-            "comparator": pool.submit(comparator_runs, folder, header, netlist, vdd, fresh),
             **{f"sampler_{run}": pool.submit(sampler_run, folder, run, header, netlist, vdd, vref, fresh)
                for run in range(SAMPLER_RUNS)},
+            "comparator": pool.submit(comparator_runs, folder, header, netlist, vdd, fresh),
+            "settle": pool.submit(settle_run, folder, header, netlist, vdd, vref, fresh),
             "noise": pool.submit(noise_run, folder, header, netlist, vdd, fresh),
             "capacitance": pool.submit(capacitance_run, folder, header, shapes, fresh),
         }
