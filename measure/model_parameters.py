@@ -24,7 +24,7 @@ EDGE = 100e-12
 BITS = [9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
 ARRAY = [str(bit) for bit in BITS] + ["dummy"]
 
-# decision levels in V, differential and measured from the comparator's threshold
+# decision times, the levels differential and measured from the comparator's threshold
 SETTLE_CYCLES = 8
 # Above about 1 mV the amplifier phase and the output sense set a floor and the law bends, and only
 # small inputs come near the end of the half cycle, so the fit takes the small ones.
@@ -132,6 +132,9 @@ def array_capacitors(netlist_text, cell="cdac"):
                if "top" in capacitor[1] and set(capacitor[1]) - {"top"} <= plates and set(capacitor[1]) != {"top"}]
         if not own:
             raise MeasureError(f"no capacitor between top and a plate driven from {port}")
+        shared = [name for name, *_ in own if name in taken]
+        if shared:
+            raise MeasureError(f"{', '.join(shared)} is driven from {port} and from another bit")
         found[bit] = [(width, length, copies) for _, _, width, length, copies in own]
         taken.update(name for name, *_ in own)
     stray = [name for name, nets, *_ in capacitors if "top" in nets and name not in taken]
@@ -409,8 +412,8 @@ def settle_plan():
     return rise, fall, sets, changes, codes, sets[-1] + 2 * SETTLE_WINDOW
 
 
-SETTLE_SAVED = ["sample", "vref", "top_p", "top_n", "xdac_p.enable", "xdac_n.enable",
-                "xdac_p.down_enable_b", "xdac_n.down_enable_b"] + [f"p{bit}" for bit in BITS]
+SETTLE_SAVED = ["sample", "vref", "top_p", "top_n", "xdac_p.down_enable_b", "xdac_n.down_enable_b"] + [
+    f"p{bit}" for bit in BITS]
 
 
 def settle_deck(header, netlist, vdd, vref):
