@@ -1,6 +1,6 @@
 # Model parameters
 
-The real-number model takes its block figures from `measure/model_parameters.py`, the command bench model_parameters. At one corner it simulates the blocks through the header and netlist that signoff gives, so the comparator is its extracted netlist, and writes `model_parameters.txt` in the run folder with one `name value` line per parameter in SI units. It prints the same values as figures in ns, fF and mV. The model bench can call `measure_all(folder)`, which returns them as a dictionary, and `python3 measure/model_parameters.py --read` measures a finished run folder again without simulating.
+The real-number model takes its block figures from `measure/model_parameters.py`, the command bench model_parameters. At one corner it simulates the blocks through the header and netlist that signoff gives, so the comparator is its extracted netlist, and writes `model_parameters.txt` in the run folder with one `name value` line per parameter in SI units. It prints the same values as figures in ns, fF and mV. The model bench can call `measure_all(folder)`, which returns them as a dictionary, or read the file with `read_parameters(path)`. `python3 measure/model_parameters.py --read` measures a finished run folder again without simulating.
 
     signoff sim signoff/sar_adc.toml model_parameters --corner tt --out /work/runs/params/<run>/
 
@@ -63,9 +63,9 @@ Schematic of every block but the comparator, which is extracted. Run folders are
 | sampler_harmonic2, harmonic3 (dBc) | -68.6, -72.1 | -64.6, -48.9 | -71.9, -76.4 |
 | sampler_delay (ns) | -1.04 | -6.68 | -0.76 |
 | sampler_fit_error (mV) | 0.58 | 3.39 | 0.39 |
-| wall time (s) | 138 | 141 | 113 |
+| wall time (s) | 122 | 131 | 113 |
 
-Every capacitor holds its nominal count of units (512 down to 1, and 1 for the dummy) of 1.15 x 1.15 um (1.3225 um²), so cap_i is units times unit_cap_f. The runs are tt_1, ss_cold_1 and ff_hot_1. tt_1 and ss_cold_1 ran at the same time, so six ngspice processes shared the machine, and ff_hot_1 ran alone.
+Every capacitor holds its nominal count of units (512 down to 1, and 1 for the dummy) of 1.15 x 1.15 um (1.3225 um²), so cap_i is units times unit_cap_f. The runs are tt_2, ss_cold_3 and ff_hot_2, from the committed script. tt_2 and ff_hot_2 ran at the same time, six ngspice processes on the machine, and ss_cold_3 ran alone. Earlier runs of the same corners (tt_1, ss_cold_1, ss_cold_2, ff_hot_1) wrote identical parameter files.
 
 Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up driver (0.2 um) is not scaled with its 16 units as those of bits 9 to 5 are. After 5 ns its error is still below 1e-3 LSB, so this costs nothing at 70 MHz.
 
