@@ -25,7 +25,7 @@ The units of each capacitor are found from its bit input, through the driver gat
 
 The threshold is the comparator's own v(inp) - v(inn) above which it takes inp as the higher input. In the converter inp is top_n, so a decision of 1 needs v(top_n) - v(top_p) above the threshold.
 
-In the decision-time law the input v is measured from that threshold. Above about 1 mV the amplifier phase and the output sense set a floor, and the law bends (at tt, 10 mV took 1.78 ns and a fit over 0.1 to 10 mV missed by 0.24 ns). Only small inputs come near the end of the half cycle, so the fit takes 0.1 to 1 mV. decision_fit_error_ns is the largest residual, mostly the difference between the two signs.
+In the decision-time law the input v is measured from that threshold. Above about 1 mV the amplifier phase and the output sense set a floor, and the law bends (in run try2 at tt, 10 mV took 1.78 ns and a fit over 0.1 to 10 mV missed by 0.24 ns). Only small inputs come near the end of the half cycle, so the fit takes 0.1 to 1 mV. decision_fit_error_ns is the largest residual, mostly the difference between the two signs.
 
 Settling is fitted on the differential top plate while a bit rises on the P array and falls on the N array, so one up and one down driver act, as in every trial. tau and delay come from the last times at which the remaining error passes 60% and 2% of the step. For bits 3 to 0 the kick of the driver gates overshoots the step, and this counts as settling time.
 
@@ -73,4 +73,4 @@ Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up d
 
 At ss_cold the held value of the 2.49 MHz sine departs from the fitted cubic by up to 3.4 mV (1.7 LSB), and its third harmonic is -48.9 dBc, of which the cubic term captures -54.5 dBc. At tt and ff_hot the harmonics stay below -68 dBc. A model built on these parameters will lose SNDR at ss_cold, and the harmonics alone would cap it near 49 dB against the 56 dB row.
 
-The error comes with the input's rate. A copy of sampler_0 at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases) held every value within 0.15 mV of a straight line after its 5.8 ns lag. At 2.49 MHz the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking (/work/runs/params/probe_ss_cold/vcm), where the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
+The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. At 2.49 MHz the same copy with vcm saved showed that the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking (/work/runs/params/probe_ss_cold/vcm), where the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
