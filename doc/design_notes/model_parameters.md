@@ -67,10 +67,10 @@ Schematic of every block but the comparator, which is extracted. Run folders are
 
 Every capacitor holds its nominal count of units (512 down to 1, and 1 for the dummy) of 1.15 x 1.15 um (1.3225 um²), so cap_i is units times unit_cap_f. The runs are tt_2, ss_cold_3 and ff_hot_2, from the committed script. tt_2 and ff_hot_2 ran at the same time, six ngspice processes on the machine, and ss_cold_3 ran alone. Earlier runs of the same corners (tt_1, ss_cold_1, ss_cold_2, ff_hot_1) wrote identical parameter files.
 
-Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up driver (0.2 um) is not scaled with its 16 units as those of bits 9 to 5 are. After 5 ns its error is still below 1e-3 LSB, so this costs nothing at 70 MHz.
+Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up driver (0.2 um) is not scaled with its 16 units as those of bits 9 to 5 are. By the next rising edge, 7.1 ns after the trial, its error is below 1e-3 LSB, so this costs nothing at 70 MHz.
 
 ## Sampler distortion at ss_cold
 
 At ss_cold the held value of the 2.49 MHz sine departs from the fitted cubic by up to 3.4 mV (1.7 LSB), and its third harmonic is -48.9 dBc, of which the cubic term captures -54.5 dBc. At tt and ff_hot the harmonics stay below -68 dBc. A model built on these parameters will lose SNDR at ss_cold, and the harmonics alone would cap it near 49 dB against the 56 dB row.
 
-The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. At 2.49 MHz the same copy with vcm saved showed that the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking (/work/runs/params/probe_ss_cold/vcm), where the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
+The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. In the 2.49 MHz run of that version (/work/runs/params/try3_ss_cold) the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking, while vcm itself stayed within 5 mV of 0.5 V at the sampling instants (/work/runs/params/probe_ss_cold/vcm). There the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
