@@ -73,4 +73,4 @@ Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up d
 
 At ss_cold the held value of the 2.49 MHz sine departs from the fitted cubic by up to 3.4 mV (1.7 LSB), and its third harmonic is -48.9 dBc, of which the cubic term captures -54.5 dBc. At tt and ff_hot the harmonics stay below -68 dBc. A model built on these parameters will lose SNDR at ss_cold, and the harmonics alone would cap it near 49 dB against the 56 dB row.
 
-The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. In the 2.49 MHz run of that version (/work/runs/params/try3_ss_cold) the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking, while vcm itself stayed within 5 mV of 0.5 V at the sampling instants (/work/runs/params/probe_ss_cold/vcm). There the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
+The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. In the 2.49 MHz run of that version (/work/runs/params/try3_ss_cold) the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking, while vcm itself stayed within 5 mV of 0.5 V at the sampling instants (/work/runs/params/probe_ss_cold/vcm). At ss_cold the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
