@@ -12,7 +12,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import adc_codes, linearity  # noqa: E402
+from measure import adc_codes, comparator_devices, linearity, model_parameters, offset_sensitivity  # noqa: E402
 from measure.waveforms import MeasureError  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -76,12 +76,6 @@ def case_inputs(vref):
     return adc_codes.read_expected(case), [(code - 511.5) * vref / 512 for code in adc_codes.read_expected(case)]
 
 
-def write_parameters(path, values):
-    with open(path, "w") as handle:
-        for name, value in values.items():
-            handle.write(f"{name} {value:.9g}\n")
-
-
 def start_transistors(folder):
     """adc_codes.sp again, with this run's header and cells, in its own folder."""
     os.makedirs(folder, exist_ok=True)
@@ -115,9 +109,15 @@ def agreement(model, transistors):
     return max(abs(int(first) - int(second)) for first, second in zip(model, transistors))
 
 
-def block_parameters(folder):
-    from measure import model_parameters
-    return model_parameters.measure_all(folder)
+def block_parameters(folder, path):
+    """Block runs at the corner; their parameters go to path, and their own figures are printed."""
+    os.makedirs(folder, exist_ok=True)
+    values, figures = model_parameters.measure(folder)
+    model_parameters.write_parameters(path, values)
+    for name in ("comparator_threshold_v", "comparator_noise_v", "decision_t1mv_s", "decision_tau_s"):
+        print(f"{name} = {values[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -138,8 +138,8 @@ def main():
     if options.parameters:
         shutil.copyfile(options.parameters, parameters)
     else:
-        write_parameters(parameters, block_parameters(os.path.join(folder, "blocks")))
-    vref = float(dict(line.split() for line in open(parameters) if line.strip())["vref_v"])
+        block_parameters(os.path.join(folder, "blocks"), parameters)
+    vref = model_parameters.read_parameters(parameters)["vref_v"]
 
     program = compile_model(folder)
     expected, inputs = case_inputs(vref)
@@ -188,5 +188,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
+    except (MeasureError, model_parameters.MeasureError, comparator_devices.DeviceError, offset_sensitivity.MeasureError,
+            OSError, KeyError, ValueError, numpy.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")

@@ -663,6 +663,7 @@ def measure(folder, fresh=True):
     parameters, figures = {}, {}
     threshold, points, reset, release = done["comparator"]
     t1mv, tau, error = fit_decision(*zip(*points))
+    numpy.savetxt(os.path.join(folder, "decision_points.txt"), numpy.array(points), header="input_v decision_time_s")
     parameters.update(comparator_threshold_v=threshold, comparator_noise_v=done["noise"], decision_t1mv_s=t1mv,
                       decision_tau_s=tau, reset_delay_s=reset, release_delay_s=release)
     figures["decision_fit_error_ns"] = error * 1e9
