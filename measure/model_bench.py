@@ -25,7 +25,7 @@ RATE = 5e6
 SINE_POINTS = 4096
 SINE_CYCLES = 2039
 SINE_LEVEL_DB = -0.5
-RAMP_HITS = 80
+RAMP_HITS = 200
 RAMP_OVERRANGE = 1.01
 MISMATCH_DRAW = 1
 NOISE_SEED = 1
@@ -169,6 +169,8 @@ def main():
             worst["sndr_db"] = min(worst["sndr_db"], sndr)
             worst["sfdr_db"] = min(worst["sfdr_db"], sfdr)
             worst["enob_bits"] = min(worst["enob_bits"], enob)
+    print(f"mismatch_draw = {MISMATCH_DRAW}")
+    print(f"noise_seed = {NOISE_SEED}")
     print(f"ramp_hits = {hits:.1f}")
     print(f"dnl_lsb = {worst['dnl_lsb']:.4f}")
     print(f"inl_lsb = {worst['inl_lsb']:.4f}")
