@@ -20,7 +20,7 @@ module logic_sim;
     logic       decision;
 
     sar_adc_model dut (
-        .clk, .rst_n, .vinp, .vinn, .data, .valid, .decision
+        .clk, .rst_n, .vinp, .vinn, .slope(0.0), .data, .valid, .decision
     );
 
     // run options
@@ -106,8 +106,9 @@ module logic_sim;
             $fatal(1, "logic_sim: the reference needs +noise=0");
         if ($value$plusargs("mismatch_seed=%d", option))
             $fatal(1, "logic_sim: the reference needs the model without mismatch");
-        if (figure("sampler_gain") != 1.0 || figure("sampler_offset_v") != 0.0
-                || figure("sampler_a2_per_v") != 0.0 || figure("sampler_a3_per_v2") != 0.0
+        if (figure("sampler_offset_v") != 0.0 || figure("sampler_r1_v") != 0.0 || figure("sampler_r2_v") != 0.0
+                || figure("sampler_r3_v") != 0.0 || figure("sampler_vr1_v") != 0.0 || figure("sampler_vr2_v") != 0.0
+                || figure("sampler_vr4_v") != 0.0
                 || figure("comparator_threshold_v") != 0.0)
             $fatal(1, "logic_sim: %s is not ideal in its sampler or comparator threshold", parameters);
 

@@ -4,11 +4,13 @@
 module model_records;
 
     localparam real Period = 1000.0 / 70.0;
+    localparam real Pi = 3.14159265358979;
 
     logic       clk;
     logic       rst_n;
     real        vinp;
     real        vinn;
+    real        slope;
     logic [9:0] data;
     logic       valid;
     logic       decision;
@@ -34,11 +36,19 @@ module model_records;
         forever #(Period / 2.0) clk = ~clk;
     end
 
-    // differential input of conversion k
+    // differential input of conversion k, and its rate in V/s, conversions being 14 periods apart
     function automatic real difference(input integer k);
         if (record == "ramp") return low + (high - low) * k / (conversions - 1);
-        if (record == "sine") return amplitude * $sin(2.0 * 3.14159265358979 * cycles * k / conversions);
+        if (record == "sine") return amplitude * $sin(2.0 * Pi * cycles * k / conversions);
         return inputs[k];
+    endfunction
+
+    function automatic real rate(input integer k);
+        if (record == "ramp") return (high - low) / (conversions - 1) / (14.0 * Period * 1.0e-9);
+        if (record == "sine")
+            return amplitude * 2.0 * Pi * cycles / (conversions * 14.0 * Period * 1.0e-9)
+                * $cos(2.0 * Pi * cycles * k / conversions);
+        return 0.0;
     endfunction
 
     initial begin
@@ -74,6 +84,7 @@ module model_records;
         tracked = 0;
         vinp = vref / 2.0;
         vinn = vref / 2.0;
+        slope = 0.0;
         rst_n = 1'b0;
         #(3.2 * Period) rst_n = 1'b1;
     end
@@ -83,6 +94,7 @@ module model_records;
         if (tracked < conversions) begin
             vinp = vref / 2.0 + difference(tracked) / 2.0;
             vinn = vref / 2.0 - difference(tracked) / 2.0;
+            slope = rate(tracked);
         end
         tracked = tracked + 1;
     end

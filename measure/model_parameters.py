@@ -52,8 +52,9 @@ KEYS = (
     + [f"units_{name}" for name in ARRAY] + [f"cap_{name}" for name in ARRAY]
     + ["unit_area_um2", "top_parasitic_f"]
     + [f"settle_tau_s_{bit}" for bit in BITS] + [f"settle_delay_s_{bit}" for bit in BITS]
-    + ["sequence_s", "sampler_gain", "sampler_offset_v", "sampler_a2_per_v", "sampler_a3_per_v2",
-       "temp_k", "vref_v"]
+    + ["sequence_s", "sampler_level_v", "sampler_rate_v_per_s", "sampler_offset_v"]
+    + [f"sampler_{term}_v" for term in ("r1", "r2", "r3", "vr1", "vr2", "vr4")]
+    + ["temp_k", "vref_v"]
 )
 
 
@@ -248,6 +249,35 @@ def fit_sampler(times, sampled, source, delays=DELAY_RANGE):
             low = inner_low
     delay = (low + high) / 2
     return (*fit_polynomial(source(times + delay), sampled), float(delay))
+
+
+# terms of the sampler's error: powers of the level x and of the rate y, each with y
+SAMPLER_TERMS = {"r1": (0, 1), "r2": (0, 2), "r3": (0, 3), "vr1": (1, 1), "vr2": (1, 2), "vr4": (1, 4)}
+
+
+def fit_sampler_rate(instants, sampled, sources, level, rate_scale):
+    """offset and the coefficients c of vs - v = offset + sum c x^i y^j, with x = v / level and
+    y = r / rate_scale, r the input's rate at the sample, and the residuals.
+
+    The switches carry the tracking current C dv/dt, so every term holds the rate and the error
+    vanishes for a DC input. On a sine, v r^2 and v r^4 carry the error in phase with the input
+    (the tracking bandwidth's loss of amplitude and a third harmonic), which rate terms alone can't."""
+    step = 50e-12
+    levels, rates, errors = [], [], []
+    for times, held, source in zip(instants, sampled, sources):
+        times = numpy.asarray(times, float)
+        levels.append(source(times))
+        rates.append((source(times + step) - source(times - step)) / (2 * step))
+        errors.append(numpy.asarray(held, float) - levels[-1])
+    x = numpy.concatenate(levels) / level
+    y = numpy.concatenate(rates) / rate_scale
+    error = numpy.concatenate(errors)
+    if len(y) < 2 * len(SAMPLER_TERMS) or len(numpy.unique(numpy.round(y, 6))) < 2 * len(SAMPLER_TERMS):
+        raise MeasureError(f"a sampler fit needs at least {2 * len(SAMPLER_TERMS)} distinct rates")
+    columns = numpy.array([numpy.ones_like(y)] + [x**i * y**j for i, j in SAMPLER_TERMS.values()]).T
+    coefficients = numpy.linalg.lstsq(columns, error, rcond=None)[0]
+    terms = {name: float(value) for name, value in zip(SAMPLER_TERMS, coefficients[1:])}
+    return float(coefficients[0]), terms, error - columns @ coefficients
 
 
 def harmonics(angles, sampled, count=3):
@@ -701,14 +731,24 @@ def measure(folder, fresh=True):
         sampled.append(held)
         sources.append(sampler_source(falls, phases, vref))
         angles += [phase + 2 * math.pi * SINE_FREQUENCY * (instant - fall) for phase, instant, fall in zip(phases, found, falls)]
-    offset, gain, a2, a3, residual, delay = fit_sampler_runs(instants, sampled, sources)
-    parameters.update(sampler_gain=gain, sampler_offset_v=offset, sampler_a2_per_v=a2, sampler_a3_per_v2=a3)
+    level = sine_amplitude(vref)
+    rate_scale = 2 * math.pi * SINE_FREQUENCY * level
+    offset, terms, unmodelled = fit_sampler_rate(instants, sampled, sources, level, rate_scale)
+    parameters.update(sampler_level_v=level, sampler_rate_v_per_s=rate_scale, sampler_offset_v=offset)
+    parameters.update({f"sampler_{name}_v": value for name, value in terms.items()})
+    figures["sampler_lag_ns"] = -terms["r1"] / rate_scale * 1e9
+    figures["sampler_unmodelled_mv"] = float(numpy.max(numpy.abs(unmodelled))) * 1e3
+
+    # the static cubic, for comparison only
+    _, _, _, a3, residual, delay = fit_sampler_runs(instants, sampled, sources)
     figures["sampler_hd3_dbc"] = hd3_dbc(a3, sine_amplitude(vref))
     figures["sampler_delay_ns"] = delay * 1e9
     figures["sampler_fit_error_mv"] = residual * 1e3
     fundamental, *higher = harmonics(angles, numpy.concatenate(sampled))
     for order, amplitude in enumerate(higher, 2):
         figures[f"sampler_harmonic{order}_dbc"] = 20 * math.log10(amplitude / fundamental)
+    _, *left_out = harmonics(angles, unmodelled)
+    figures["sampler_unmodelled_hd3_dbc"] = 20 * math.log10(max(left_out[1], 1e-12) / fundamental)
 
     parameters["temp_k"] = temperature + 273.15
     parameters["vref_v"] = vref

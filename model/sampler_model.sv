@@ -7,26 +7,37 @@ module sampler_model
     input  logic sample,
     input  real  vinp,
     input  real  vinn,
+    input  real  slope,
     output real  held_p,
     output real  held_n
 );
 
     localparam real Boltzmann = 1.380649e-23;
 
-    real gain;
+    real level;
+    real rate_scale;
     real offset;
-    real a2;
-    real a3;
+    real r1;
+    real r2;
+    real r3;
+    real vr1;
+    real vr2;
+    real vr4;
     real kt_over_c;
     integer noise_seed;
 
     initial begin
         real total;
 
-        gain = lookup("sampler_gain");
+        level = lookup("sampler_level_v");
+        rate_scale = lookup("sampler_rate_v_per_s");
         offset = lookup("sampler_offset_v");
-        a2 = lookup("sampler_a2_per_v");
-        a3 = lookup("sampler_a3_per_v2");
+        r1 = lookup("sampler_r1_v");
+        r2 = lookup("sampler_r2_v");
+        r3 = lookup("sampler_r3_v");
+        vr1 = lookup("sampler_vr1_v");
+        vr2 = lookup("sampler_vr2_v");
+        vr4 = lookup("sampler_vr4_v");
         total = lookup("cap_dummy");
         for (int bit_index = 0; bit_index < 10; bit_index++)
             total += lookup($sformatf("cap_%0d", bit_index));
@@ -36,15 +47,22 @@ module sampler_model
         held_n = 0.0;
     end
 
-    // vs = offset + gain (v + a2 v^2 + a3 v^3) on the difference, common mode passed
+    // The switches carry the tracking current C dv/dt, so the held difference departs from the
+    // input by terms that each hold its rate (slope, in V/s) and vanish for a DC input. With
+    // x = v / level and y = slope / rate_scale, the full-scale sine's own figures:
+    // vs = v + offset + r1 y + r2 y^2 + r3 y^3 + x (vr1 y + vr2 y^2 + vr4 y^4). The common mode is passed.
     always @(negedge sample) begin
         real difference;
         real common;
         real sampled;
+        real x;
+        real y;
 
         difference = vinp - vinn;
         common = (vinp + vinn) / 2.0;
-        sampled = offset + gain * (difference + a2 * difference ** 2 + a3 * difference ** 3);
+        x = difference / level;
+        y = slope / rate_scale;
+        sampled = difference + offset + r1 * y + r2 * y ** 2 + r3 * y ** 3 + x * (vr1 * y + vr2 * y ** 2 + vr4 * y ** 4);
         held_p = common + sampled / 2.0 + kt_over_c * $dist_normal(noise_seed, 0, NormalScale) / real'(NormalScale);
         held_n = common - sampled / 2.0 + kt_over_c * $dist_normal(noise_seed, 0, NormalScale) / real'(NormalScale);
     end

@@ -11,6 +11,7 @@ module sar_adc_model
     input  logic       rst_n,
     input  real        vinp,
     input  real        vinn,
+    input  real        slope,
     output logic [9:0] data,
     output logic       valid,
     output logic       decision
@@ -41,7 +42,7 @@ module sar_adc_model
     always @(negedge clk) reset_b <= #(release_delay) 1'b0;
 
     sampler_model sampler (
-        .sample, .vinp, .vinn, .held_p, .held_n
+        .sample, .vinp, .vinn, .slope, .held_p, .held_n
     );
 
     cdac_model #(.Side(0)) array_p (

@@ -188,6 +188,46 @@ def test_harmonics_of_a_known_wave():
     assert model_parameters.harmonics(angles, wave) == pytest.approx([0.9, 1e-3, 3e-4], rel=1e-9)
 
 
+def rate_sampler(level, rate_scale, terms, offset=0.2e-3):
+    def held(times, source):
+        step = 50e-12
+        x = source(times) / level
+        y = (source(times + step) - source(times - step)) / (2 * step) / rate_scale
+        error = offset + sum(terms[name] * x**i * y**j for name, (i, j) in model_parameters.SAMPLER_TERMS.items())
+        return source(times) + error
+    return held
+
+
+def test_sampler_rate_fit_recovers_known_terms():
+    frequency, level = 2.49e6, 0.944
+    rate_scale = 2 * math.pi * frequency * level
+    terms = {"r1": -0.02, "r2": 3e-4, "r3": -2e-3, "vr1": 5e-4, "vr2": -4e-3, "vr4": 2e-3}
+    held = rate_sampler(level, rate_scale, terms)
+    instants, sampled, sources = [], [], []
+    for run in range(2):
+        phases = [2 * math.pi * (index + 0.25) / 16 for index in range(run, 16, 2)]
+        times = numpy.array([100e-9 * (index + 1) for index in range(len(phases))])
+        shifts = numpy.array(phases) - 2 * math.pi * frequency * times
+
+        def source(moments, times=times, shifts=shifts):
+            shift = numpy.interp(moments, times, shifts)
+            return level * numpy.sin(2 * math.pi * frequency * moments + shift)
+        instants.append(times)
+        sampled.append(held(times, source))
+        sources.append(source)
+    offset, found, residual = model_parameters.fit_sampler_rate(instants, sampled, sources, level, rate_scale)
+    assert offset == pytest.approx(0.2e-3, abs=1e-6)
+    for name, value in terms.items():
+        assert found[name] == pytest.approx(value, abs=2e-5)
+    assert numpy.max(numpy.abs(residual)) < 1e-6
+
+
+def test_sampler_rate_fit_needs_distinct_rates():
+    source = lambda times: 0.5 * numpy.ones_like(times)  # noqa: E731
+    with pytest.raises(MeasureError):
+        model_parameters.fit_sampler_rate([numpy.linspace(0, 1e-6, 20)], [numpy.zeros(20)], [source], 0.944, 1.5e7)
+
+
 def test_sampler_plan_phases_are_distinct():
     phases = [phase for run in range(model_parameters.SAMPLER_RUNS)
               for phase in model_parameters.sampler_plan(run, 1.0)[2]]
