@@ -18,15 +18,15 @@ module logic_reset;
     logic [Width - 1:0] outputs [0:2];
 
     sar_adc_model running (
-        .clk(clk[0]), .rst_n(rst_n[0]), .vinp, .vinn, .slope(0.0), .data(data[0]), .valid(valid[0]), .decision(decision[0])
+        .clk(clk[0]), .rst_n(rst_n[0]), .vinp, .vinn, .slope(0.0), .curvature(0.0), .data(data[0]), .valid(valid[0]), .decision(decision[0])
     );
 
     sar_adc_model stopped_low (
-        .clk(clk[1]), .rst_n(rst_n[1]), .vinp, .vinn, .slope(0.0), .data(data[1]), .valid(valid[1]), .decision(decision[1])
+        .clk(clk[1]), .rst_n(rst_n[1]), .vinp, .vinn, .slope(0.0), .curvature(0.0), .data(data[1]), .valid(valid[1]), .decision(decision[1])
     );
 
     sar_adc_model stopped_high (
-        .clk(clk[2]), .rst_n(rst_n[2]), .vinp, .vinn, .slope(0.0), .data(data[2]), .valid(valid[2]), .decision(decision[2])
+        .clk(clk[2]), .rst_n(rst_n[2]), .vinp, .vinn, .slope(0.0), .curvature(0.0), .data(data[2]), .valid(valid[2]), .decision(decision[2])
     );
 
     // every output of the logic and of the model top

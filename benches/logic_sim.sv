@@ -20,7 +20,7 @@ module logic_sim;
     logic       decision;
 
     sar_adc_model dut (
-        .clk, .rst_n, .vinp, .vinn, .slope(0.0), .data, .valid, .decision
+        .clk, .rst_n, .vinp, .vinn, .slope(0.0), .curvature(0.0), .data, .valid, .decision
     );
 
     // run options
@@ -107,8 +107,8 @@ module logic_sim;
         if ($value$plusargs("mismatch_seed=%d", option))
             $fatal(1, "logic_sim: the reference needs the model without mismatch");
         if (figure("sampler_offset_v") != 0.0 || figure("sampler_r1_v") != 0.0 || figure("sampler_r2_v") != 0.0
-                || figure("sampler_r3_v") != 0.0 || figure("sampler_vr1_v") != 0.0 || figure("sampler_vr2_v") != 0.0
-                || figure("sampler_vr4_v") != 0.0
+                || figure("sampler_r3_v") != 0.0 || figure("sampler_c1_v") != 0.0 || figure("sampler_c1r1_v") != 0.0
+                || figure("sampler_c1r2_v") != 0.0
                 || figure("comparator_threshold_v") != 0.0)
             $fatal(1, "logic_sim: %s is not ideal in its sampler or comparator threshold", parameters);
 

@@ -11,6 +11,7 @@ module model_records;
     real        vinp;
     real        vinn;
     real        slope;
+    real        curvature;
     logic [9:0] data;
     logic       valid;
     logic       decision;
@@ -36,7 +37,8 @@ module model_records;
         forever #(Period / 2.0) clk = ~clk;
     end
 
-    // differential input of conversion k, and its rate in V/s, conversions being 14 periods apart
+    // differential input of conversion k, and its first and second derivatives in V/s and V/s^2,
+    // conversions being 14 periods apart
     function automatic real difference(input integer k);
         if (record == "ramp") return low + (high - low) * k / (conversions - 1);
         if (record == "sine") return amplitude * $sin(2.0 * Pi * cycles * k / conversions);
@@ -49,6 +51,13 @@ module model_records;
             return amplitude * 2.0 * Pi * cycles / (conversions * 14.0 * Period * 1.0e-9)
                 * $cos(2.0 * Pi * cycles * k / conversions);
         return 0.0;
+    endfunction
+
+    function automatic real bend(input integer k);
+        real angular;
+        if (record != "sine") return 0.0;
+        angular = 2.0 * Pi * cycles / (conversions * 14.0 * Period * 1.0e-9);
+        return -angular ** 2 * difference(k);
     endfunction
 
     initial begin
@@ -85,6 +94,7 @@ module model_records;
         vinp = vref / 2.0;
         vinn = vref / 2.0;
         slope = 0.0;
+        curvature = 0.0;
         rst_n = 1'b0;
         #(3.2 * Period) rst_n = 1'b1;
     end
@@ -95,6 +105,7 @@ module model_records;
             vinp = vref / 2.0 + difference(tracked) / 2.0;
             vinn = vref / 2.0 - difference(tracked) / 2.0;
             slope = rate(tracked);
+            curvature = bend(tracked);
         end
         tracked = tracked + 1;
     end

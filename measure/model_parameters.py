@@ -53,7 +53,7 @@ KEYS = (
     + ["unit_area_um2", "top_parasitic_f"]
     + [f"settle_tau_s_{bit}" for bit in BITS] + [f"settle_delay_s_{bit}" for bit in BITS]
     + ["sequence_s", "sampler_level_v", "sampler_rate_v_per_s", "sampler_offset_v"]
-    + [f"sampler_{term}_v" for term in ("r1", "r2", "r3", "vr1", "vr2", "vr4")]
+    + [f"sampler_{term}_v" for term in ("r1", "r2", "r3", "c1", "c1r1", "c1r2")]
     + ["temp_k", "vref_v"]
 )
 
@@ -251,30 +251,32 @@ def fit_sampler(times, sampled, source, delays=DELAY_RANGE):
     return (*fit_polynomial(source(times + delay), sampled), float(delay))
 
 
-# terms of the sampler's error: powers of the level x and of the rate y, each with y
-SAMPLER_TERMS = {"r1": (0, 1), "r2": (0, 2), "r3": (0, 3), "vr1": (1, 1), "vr2": (1, 2), "vr4": (1, 4)}
+# terms of the sampler's error: powers of the input's rate y and of its curvature z
+SAMPLER_TERMS = {"r1": (1, 0), "r2": (2, 0), "r3": (3, 0), "c1": (0, 1), "c1r1": (1, 1), "c1r2": (2, 1)}
 
 
 def fit_sampler_rate(instants, sampled, sources, level, rate_scale):
-    """offset and the coefficients c of vs - v = offset + sum c x^i y^j, with x = v / level and
-    y = r / rate_scale, r the input's rate at the sample, and the residuals.
+    """offset and the coefficients c of vs - v = offset + sum c y^i z^j, with y = r / rate_scale and
+    z = a level / rate_scale^2 (r and a the input's first and second derivatives at the sample), and
+    the residuals.
 
-    The switches carry the tracking current C dv/dt, so every term holds the rate and the error
-    vanishes for a DC input. On a sine, v r^2 and v r^4 carry the error in phase with the input
-    (the tracking bandwidth's loss of amplitude and a third harmonic), which rate terms alone can't."""
-    step = 50e-12
-    levels, rates, errors = [], [], []
+    The switches carry the tracking current C dv/dt, so every term holds a derivative and the error
+    vanishes for a DC input. On a sine, z = -v / level, so the curvature terms carry the error in
+    phase with the input, the tracking bandwidth's loss of amplitude and a third harmonic."""
+    step = 1e-9
+    rates, curvatures, errors = [], [], []
     for times, held, source in zip(instants, sampled, sources):
         times = numpy.asarray(times, float)
-        levels.append(source(times))
-        rates.append((source(times + step) - source(times - step)) / (2 * step))
-        errors.append(numpy.asarray(held, float) - levels[-1])
-    x = numpy.concatenate(levels) / level
+        before, now, after = source(times - step), source(times), source(times + step)
+        rates.append((after - before) / (2 * step))
+        curvatures.append((after - 2 * now + before) / step**2)
+        errors.append(numpy.asarray(held, float) - now)
     y = numpy.concatenate(rates) / rate_scale
+    z = numpy.concatenate(curvatures) * level / rate_scale**2
     error = numpy.concatenate(errors)
     if len(y) < 2 * len(SAMPLER_TERMS) or len(numpy.unique(numpy.round(y, 6))) < 2 * len(SAMPLER_TERMS):
         raise MeasureError(f"a sampler fit needs at least {2 * len(SAMPLER_TERMS)} distinct rates")
-    columns = numpy.array([numpy.ones_like(y)] + [x**i * y**j for i, j in SAMPLER_TERMS.values()]).T
+    columns = numpy.array([numpy.ones_like(y)] + [y**i * z**j for i, j in SAMPLER_TERMS.values()]).T
     coefficients = numpy.linalg.lstsq(columns, error, rcond=None)[0]
     terms = {name: float(value) for name, value in zip(SAMPLER_TERMS, coefficients[1:])}
     return float(coefficients[0]), terms, error - columns @ coefficients

@@ -8,6 +8,7 @@ module sampler_model
     input  real  vinp,
     input  real  vinn,
     input  real  slope,
+    input  real  curvature,
     output real  held_p,
     output real  held_n
 );
@@ -20,9 +21,9 @@ module sampler_model
     real r1;
     real r2;
     real r3;
-    real vr1;
-    real vr2;
-    real vr4;
+    real c1;
+    real c1r1;
+    real c1r2;
     real kt_over_c;
     integer noise_seed;
 
@@ -35,9 +36,9 @@ module sampler_model
         r1 = lookup("sampler_r1_v");
         r2 = lookup("sampler_r2_v");
         r3 = lookup("sampler_r3_v");
-        vr1 = lookup("sampler_vr1_v");
-        vr2 = lookup("sampler_vr2_v");
-        vr4 = lookup("sampler_vr4_v");
+        c1 = lookup("sampler_c1_v");
+        c1r1 = lookup("sampler_c1r1_v");
+        c1r2 = lookup("sampler_c1r2_v");
         total = lookup("cap_dummy");
         for (int bit_index = 0; bit_index < 10; bit_index++)
             total += lookup($sformatf("cap_%0d", bit_index));
@@ -47,22 +48,23 @@ module sampler_model
         held_n = 0.0;
     end
 
-    // The switches carry the tracking current C dv/dt, so the held difference departs from the
-    // input by terms that each hold its rate (slope, in V/s) and vanish for a DC input. With
-    // x = v / level and y = slope / rate_scale, the full-scale sine's own figures:
-    // vs = v + offset + r1 y + r2 y^2 + r3 y^3 + x (vr1 y + vr2 y^2 + vr4 y^4). The common mode is passed.
+    // The switches carry the tracking current C dv/dt, so the held difference departs from the input
+    // by terms that each hold one of its derivatives (slope in V/s, curvature in V/s^2) and vanish
+    // for a DC input. With y = slope / rate_scale and z = curvature level / rate_scale^2, both of
+    // unit peak on the full-scale sine that gave the coefficients:
+    // vs = v + offset + r1 y + r2 y^2 + r3 y^3 + z (c1 + c1r1 y + c1r2 y^2). The common mode is passed.
     always @(negedge sample) begin
         real difference;
         real common;
         real sampled;
-        real x;
         real y;
+        real z;
 
         difference = vinp - vinn;
         common = (vinp + vinn) / 2.0;
-        x = difference / level;
         y = slope / rate_scale;
-        sampled = difference + offset + r1 * y + r2 * y ** 2 + r3 * y ** 3 + x * (vr1 * y + vr2 * y ** 2 + vr4 * y ** 4);
+        z = curvature * level / rate_scale ** 2;
+        sampled = difference + offset + r1 * y + r2 * y ** 2 + r3 * y ** 3 + z * (c1 + c1r1 * y + c1r2 * y ** 2);
         held_p = common + sampled / 2.0 + kt_over_c * $dist_normal(noise_seed, 0, NormalScale) / real'(NormalScale);
         held_n = common - sampled / 2.0 + kt_over_c * $dist_normal(noise_seed, 0, NormalScale) / real'(NormalScale);
     end

@@ -12,6 +12,7 @@ module sar_adc_model
     input  real        vinp,
     input  real        vinn,
     input  real        slope,
+    input  real        curvature,
     output logic [9:0] data,
     output logic       valid,
     output logic       decision
@@ -42,7 +43,7 @@ module sar_adc_model
     always @(negedge clk) reset_b <= #(release_delay) 1'b0;
 
     sampler_model sampler (
-        .sample, .vinp, .vinn, .slope, .held_p, .held_n
+        .sample, .vinp, .vinn, .slope, .curvature, .held_p, .held_n
     );
 
     cdac_model #(.Side(0)) array_p (

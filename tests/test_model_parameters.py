@@ -190,10 +190,10 @@ def test_harmonics_of_a_known_wave():
 
 def rate_sampler(level, rate_scale, terms, offset=0.2e-3):
     def held(times, source):
-        step = 50e-12
-        x = source(times) / level
+        step = 1e-9
         y = (source(times + step) - source(times - step)) / (2 * step) / rate_scale
-        error = offset + sum(terms[name] * x**i * y**j for name, (i, j) in model_parameters.SAMPLER_TERMS.items())
+        z = (source(times + step) - 2 * source(times) + source(times - step)) / step**2 * level / rate_scale**2
+        error = offset + sum(terms[name] * y**i * z**j for name, (i, j) in model_parameters.SAMPLER_TERMS.items())
         return source(times) + error
     return held
 
@@ -201,7 +201,7 @@ def rate_sampler(level, rate_scale, terms, offset=0.2e-3):
 def test_sampler_rate_fit_recovers_known_terms():
     frequency, level = 2.49e6, 0.944
     rate_scale = 2 * math.pi * frequency * level
-    terms = {"r1": -0.02, "r2": 3e-4, "r3": -2e-3, "vr1": 5e-4, "vr2": -4e-3, "vr4": 2e-3}
+    terms = {"r1": -0.02, "r2": 3e-4, "r3": -2e-3, "c1": 5e-3, "c1r1": 4e-4, "c1r2": -2e-3}
     held = rate_sampler(level, rate_scale, terms)
     instants, sampled, sources = [], [], []
     for run in range(2):
