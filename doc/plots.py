@@ -68,7 +68,7 @@ def spectrum(model):
 def decision_time(model):
     parameters = dict(line.split() for line in open(os.path.join(model, "model_parameters.txt")) if line.strip())
     points = numpy.loadtxt(os.path.join(model, "blocks", "decision_points.txt"), ndmin=2)
-    inputs = numpy.logspace(-5, -1.5, 100)
+    inputs = numpy.logspace(-4.5, -2.5, 100)
     law = float(parameters["decision_t1mv_s"]) + float(parameters["decision_tau_s"]) * numpy.log(1e-3 / inputs)
     figure, axis = pyplot.subplots(figsize=SIZE)
     axis.semilogx(inputs * 1e3, law * 1e9, linewidth=0.8, label="fitted law")
@@ -99,7 +99,14 @@ def offsets(folder):
 
 
 def power_split(model):
-    found = figure_lines(os.path.join(model, "transistors", "ngspice.log"))
+    with open(os.path.join(model, "transistors", "ngspice.log")) as handle:
+        text = handle.read()
+    found = {}
+    for name in ("supply_power_w", "reference_power_w", "logic_power_w"):
+        match = re.search(rf"(?m)^{name}\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", text)
+        if not match:
+            sys.exit(f"plots: the transistor run's log gives no {name}")
+        found[name] = float(match[1])
     supply, reference, logic = (found[name] * 1e6 for name in ("supply_power_w", "reference_power_w", "logic_power_w"))
     parts = {"analog from vdd": supply - logic, "logic": logic, "vref": reference}
     figure, axis = pyplot.subplots(figsize=SIZE)

@@ -12,7 +12,7 @@ grid, and applies a new input 1 ns after each falling edge that starts tracking.
 its own successive approximation over the trial levels (T - 512) LSB, with LSB = 2 vref / 1024.
 Whenever no decision is late, the reference must also equal floor(Vdiff / LSB) + 512 clipped to 0
 and 1023. The testbench reads the parameter file with its own reader and stops if the file is not
-ideal (sampler gain 1 with no offset or distortion, comparator threshold 0, binary capacitors with
+ideal (a sampler with no offset or distortion terms, comparator threshold 0, binary capacitors with
 a one-unit dummy) or if the run has noise or mismatch.
 
 | Check | Rule |
@@ -42,8 +42,9 @@ Both comparator outputs sit below the NAND threshold during the amplifier phase,
 has not come by the falling edge leaves q = qb = 1, and the logic keeps the bit (review item R11).
 The model's decision time is t1mv + tau ln(1 mV / |v|) from reset_b rising, which is reset_delay
 after the rising edge, so a decision is read late once that time exceeds half a period less
-reset_delay (6.843 ns). With the design's figures (t1mv 2.36 ns, tau 0.2 ns) this needs |v| below
-2e-13 V, which the model's floor of 1e-12 V never reaches. The late run therefore uses its own file,
+reset_delay (6.843 ns). With the figures of the model bench at tt (t1mv 2.31 ns, tau 0.58 ns,
+run lead/model_1) this needs |v| below about 0.4 uV at the comparator, 2e-4 LSB, so late decisions
+are too rare in the model's own records to check the rule. The late run therefore uses its own file,
 equal to the ideal one but for decision_t1mv_s = 6.4 ns and decision_tau_s = 0.5 ns. The
 comparator sees the input difference scaled by the array capacitance over the array plus the
 top-plate parasitic (0.927), which gives these windows around each trial level:
@@ -56,13 +57,13 @@ top-plate parasitic (0.927), which gives these windows around each trial level:
 Three quarters of the late run's inputs are placed within 1.6 windows of a trial level of a random
 bit, and the reference keeps the bit for every decision inside the window. The testbench counts a
 decision as read late when the latch shows q = qb = 1 at the falling edge of a bit cycle, compares
-that count and the comparator's own late counter with the reference in every conversion, and fails
+that count and the comparator's own count of evaluations cut short with the reference in every conversion, and fails
 if the run has no late decision. The last run read 250 decisions late, 161 of them also cut short,
 and 118 codes differ from the ideal floor because of them.
 
-Note that the comparator's late counter counts only decisions cut short by reset_b, which falls
-release_delay (0.3 ns) after the falling edge. A decision in between is read as 1 by the logic but
-not counted, which is why the testbench takes its late_decisions figure from the latch.
+Note that the comparator's counter (cut_short) counts only decisions cut short by reset_b, which
+falls release_delay (0.3 ns) after the falling edge. A decision in between is read as 1 by the logic
+but not counted, which is why the testbench takes its late_decisions figure from the latch.
 
 ## Reset test
 
