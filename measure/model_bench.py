@@ -3,6 +3,7 @@
 conversions of adc_codes again as transistors for the agreement."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import shutil
@@ -76,6 +77,19 @@ def case_inputs(vref):
     return adc_codes.read_expected(case), [(code - 511.5) * vref / 512 for code in adc_codes.read_expected(case)]
 
 
+def draw_figures(folder, program, parameters, vref, draw, hits, tones):
+    """Worst DNL and INL of the ramp and (SNDR, SFDR, ENOB) of each tone, for one mismatch draw."""
+    seeds = [f"+mismatch_seed={draw}", f"+noise_seed={NOISE_SEED}"]
+    codes = record(folder, program, parameters, f"ramp{draw}", ramp_options(vref, hits) + seeds)
+    dnl, inl, mean = linearity.dnl_inl(codes)
+    numpy.savetxt(os.path.join(folder, f"ramp{draw}_dnl_inl.txt"), numpy.column_stack([dnl, inl]), fmt="%.5f")
+    sines = []
+    for tone in tones:
+        codes = record(folder, program, parameters, f"sine{draw}_{tone}", sine_options(vref, tone) + seeds)
+        sines.append(linearity.sine_figures(codes, tone))
+    return float(numpy.abs(dnl).max()), float(numpy.abs(inl).max()), mean, sines
+
+
 def start_transistors(folder):
     """adc_codes.sp again, with this run's header and cells, in its own folder."""
     os.makedirs(folder, exist_ok=True)
@@ -127,6 +141,7 @@ def main():
     parser.add_argument("--ramp-hits", type=int, default=RAMP_HITS)
     parser.add_argument("--draws", type=int, default=1, help="mismatch draws, from draw 1 on")
     parser.add_argument("--tones", default=str(SINE_CYCLES), help="sine cycles in the record, comma separated")
+    parser.add_argument("--workers", type=int, default=1, help="mismatch draws recorded at once, one thread each")
     options = parser.parse_args()
 
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
@@ -151,20 +166,18 @@ def main():
         print(f"model_code{index} = {code}")
 
     # the figures of the specification take the worst mismatch draw
-    worst = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "sndr_db": numpy.inf, "sfdr_db": numpy.inf, "enob_bits": numpy.inf}
     tones = [int(tone) for tone in options.tones.split(",")]
-    for draw in range(MISMATCH_DRAW, MISMATCH_DRAW + options.draws):
-        seeds = [f"+mismatch_seed={draw}", f"+noise_seed={NOISE_SEED}"]
-        codes = record(folder, program, parameters, f"ramp{draw}", ramp_options(vref, options.ramp_hits) + seeds)
-        dnl, inl, hits = linearity.dnl_inl(codes)
-        print(f"draw{draw}_dnl_lsb = {numpy.abs(dnl).max():.4f}")
-        print(f"draw{draw}_inl_lsb = {numpy.abs(inl).max():.4f}")
-        worst["dnl_lsb"] = max(worst["dnl_lsb"], float(numpy.abs(dnl).max()))
-        worst["inl_lsb"] = max(worst["inl_lsb"], float(numpy.abs(inl).max()))
-        numpy.savetxt(os.path.join(folder, f"ramp{draw}_dnl_inl.txt"), numpy.column_stack([dnl, inl]), fmt="%.5f")
-        for tone in tones:
-            codes = record(folder, program, parameters, f"sine{draw}_{tone}", sine_options(vref, tone) + seeds)
-            sndr, sfdr, enob = linearity.sine_figures(codes, tone)
+    draws = range(MISMATCH_DRAW, MISMATCH_DRAW + options.draws)
+    with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
+        results = list(pool.map(lambda draw: draw_figures(folder, program, parameters, vref, draw, options.ramp_hits,
+                                                          tones), draws))
+    worst = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "sndr_db": numpy.inf, "sfdr_db": numpy.inf, "enob_bits": numpy.inf}
+    for draw, (dnl, inl, hits, sines) in zip(draws, results):
+        print(f"draw{draw}_dnl_lsb = {dnl:.4f}")
+        print(f"draw{draw}_inl_lsb = {inl:.4f}")
+        worst["dnl_lsb"] = max(worst["dnl_lsb"], dnl)
+        worst["inl_lsb"] = max(worst["inl_lsb"], inl)
+        for tone, (sndr, sfdr, enob) in zip(tones, sines):
             print(f"draw{draw}_tone{tone}_sndr_db = {sndr:.2f}")
             worst["sndr_db"] = min(worst["sndr_db"], sndr)
             worst["sfdr_db"] = min(worst["sfdr_db"], sfdr)
