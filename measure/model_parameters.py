@@ -41,6 +41,7 @@ SINE_FREQUENCY = 2.49e6
 SINE_LEVEL_DB = -0.5
 SAMPLE_PHASES = 16
 SAMPLER_RUNS = 2
+WARM_UP = 1
 HOLD = 12e-9
 RATE = 5e6
 READ_WINDOW = (9e-9, 10e-9)
@@ -434,16 +435,22 @@ def nearest_code(value, vref):
     return int(min(max(math.floor(value / (2 * vref / 1024)) + 512, 0), 1023))
 
 
-def sampler_plan(run, vref):
-    """Sample instants, sine phases and trial codes of one sampler run.
+def sampler_schedule(run, vref):
+    """Sample instants, sine phases and trial codes of one sampler run, the warm-up samples first.
 
-    The runs share the phases 2 pi (k + 1/4) / SAMPLE_PHASES between them, so no two samples see the
-    same input. Before each sample the drivers hold the code of the input one conversion earlier, as
-    the last trial of the converter would. Each sample tracks for four clock cycles, the drivers then
-    take the code nearest the input, and the top plates are read in READ_WINDOW after the end of
-    sampling. Between samples, while the switches are open, the sine jumps to its next phase."""
+    The runs share the phases 2 pi (k + 1/4) / SAMPLE_PHASES between them, so no two read samples see
+    the same input. Before each sample the drivers hold the code of the input one conversion earlier,
+    as the last trial of the converter would. Each sample tracks for four clock cycles, the drivers
+    then take the code nearest the input, and the top plates are read in READ_WINDOW after the end of
+    sampling. Between samples, while the switches are open, the sine jumps to its next phase.
+
+    The first sample after the operating point finds the bootstrap capacitors charged straight from
+    vdd rather than topped up between samples, and at ss_cold it was held about 1.4 mV off, so the
+    run begins with WARM_UP samples that are not read, each one conversion ahead of the next."""
     indices = list(range(run, SAMPLE_PHASES, SAMPLER_RUNS))
     phases = [2 * math.pi * (index + 0.25) / SAMPLE_PHASES for index in indices]
+    conversion = 2 * math.pi * SINE_FREQUENCY / RATE
+    phases = [phases[0] - conversion * (WARM_UP - count) for count in range(WARM_UP)] + phases
     amplitude = sine_amplitude(vref)
     rises, falls, codes, histories = [], [], [], []
     moment = 3e-9
@@ -451,9 +458,15 @@ def sampler_plan(run, vref):
         rises.append(moment)
         falls.append(moment + TRACKING)
         codes.append(nearest_code(amplitude * math.sin(phase), vref))
-        histories.append(nearest_code(amplitude * math.sin(phase - 2 * math.pi * SINE_FREQUENCY / RATE), vref))
+        histories.append(nearest_code(amplitude * math.sin(phase - conversion), vref))
         moment += TRACKING + HOLD + 1e-9
     return rises, falls, phases, codes, histories, falls[-1] + HOLD
+
+
+def sampler_plan(run, vref):
+    """The samples of sampler_schedule that are read."""
+    rises, falls, phases, codes, histories, stop = sampler_schedule(run, vref)
+    return rises[WARM_UP:], falls[WARM_UP:], phases[WARM_UP:], codes[WARM_UP:], histories[WARM_UP:], stop
 
 
 def sine_shift(falls, phases):
@@ -480,7 +493,7 @@ SAMPLER_SAVED = ["sample", "vref", "top_p", "top_n"]
 
 
 def sampler_deck(run, header, netlist, vdd, vref):
-    rises, falls, phases, codes, histories, stop = sampler_plan(run, vref)
+    rises, falls, phases, codes, histories, stop = sampler_schedule(run, vref)
     sample = pwl_steps([0] + [level for _ in rises for level in (vdd, 0)],
                        [moment for pair in zip(rises, falls) for moment in pair])
     shifts = sine_shift(falls, phases)
