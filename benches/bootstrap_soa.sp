@@ -43,7 +43,9 @@ Vin vin_src 0 PWL(0 0
 Rin vin_src vin 100
 
 Xboot vdd 0 vin sample gate well bootstrap
-Xcdac vdd 0 vref vin gate well vcm sample reset_b top bits bits bits bits bits bits bits bits bits bits 0 cdac
+* With one array, its half of the switch between the top plates goes to vcm, where the other plate
+* sits while tracking. Its ends then stay within the same 0 to 1 V as in the converter.
+Xcdac vdd 0 vref vin gate well vcm sample reset_b top vcm bits bits bits bits bits bits bits bits bits bits 0 cdac
 
 * comparator input device
 Xload vdd top 0 0 sg13_lv_nmos w=20u l=1u ng=4

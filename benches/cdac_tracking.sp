@@ -57,8 +57,10 @@ Xboot_p vdd 0 vinp sample gate_p well_p bootstrap
 Xboot_n vdd 0 vinn sample gate_n well_n bootstrap
 Vsense_p vcm vcm_p 0
 Vsense_n vcm vcm_n 0
-Xcdac_p vdd 0 vref vinp gate_p well_p vcm_p sample reset_b top_p p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 0 cdac
-Xcdac_n vdd 0 vref vinn gate_n well_n vcm_n sample reset_b top_n n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 vdd cdac
+Vpeer_p top_n peer_p 0
+Vpeer_n top_p peer_n 0
+Xcdac_p vdd 0 vref vinp gate_p well_p vcm_p sample reset_b top_p peer_p p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 0 cdac
+Xcdac_n vdd 0 vref vinn gate_n well_n vcm_n sample reset_b top_n peer_n n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 vdd cdac
 
 * comparator input devices
 Xload_p vdd top_p 0 0 sg13_lv_nmos w=20u l=1u ng=4
@@ -72,7 +74,7 @@ set num_threads=1
 save v(vdd_src) v(vref_src) v(clk) v(sample) v(top_p) v(top_n) v(vinp) v(vinn)
 + v(gate_p) v(well_p) v(gate_n) v(well_n) v(xcdac_p.sample_buf) v(xcdac_p.enable) v(xcdac_n.enable)
 + v(xcdac_p.down_enable_b) v(xcdac_n.down_enable_b) v(xcdac_p.up_b9) v(xcdac_p.down0) v(xcdac_n.up_b8) v(xcdac_n.down9)
-+ i(vsense_p) i(vsense_n)
++ i(vsense_p) i(vsense_n) i(vpeer_p) i(vpeer_n)
 
 * reference with ten more cycles of tracking
 alterparam fall_cycle=15
@@ -124,6 +126,13 @@ let leak_to = sample_fall + 10*14.2857n
 meas tran charge_p integ i(vsense_p) from=$&leak_from to=$&leak_to
 meas tran charge_n integ i(vsense_n) from=$&leak_from to=$&leak_to
 
+* The current into a peer pin also charges that switch's junctions on the other plate, which is no
+* loss. It is integrated from just after the plates open, when both are near vcm as they are again at
+* the end, so that this part cancels. The MSB trial falls inside, where the switch leaks the most.
+let peer_from = top_open + 0.3n
+meas tran peer_charge_p integ i(vpeer_p) from=$&peer_from to=$&leak_to
+meas tran peer_charge_n integ i(vpeer_n) from=$&peer_from to=$&leak_to
+
 let gate_first = gate_p_off
 if gate_n_off < gate_first
   let gate_first = gate_n_off
@@ -156,8 +165,8 @@ if down_n - up_n < margin
   let margin = down_n - up_n
 end
 
-* leakage is the charge through each vcm pin over ten bit cycles,
-* referred to the input by the nominal array of 1025 units
+* leakage is the charge through each vcm pin over ten bit cycles, and twice the charge from one
+* plate to the other through the switch between them, referred to the input by the nominal array of 1025 units
 let array_cap = 1025*2.168e-15
 let lsb_top = {$reference}.lsb_top
 let attenuation = {$reference}.attenuation
@@ -165,7 +174,7 @@ let track_error_lsb = abs(top_settled - {$reference}.ref_top)/lsb_top
 let sequence_ns = (enable_last - sample_fall)/1n
 let order_margin_ns = margin/1n
 let settle_error_lsb = abs(top_edge - top_settled)/lsb_top
-let leak_lsb = abs(charge_p - charge_n)/array_cap/(2*v(vref_src)[0]/1024)
+let leak_lsb = abs(charge_p - charge_n + 2*(peer_charge_p - peer_charge_n))/array_cap/(2*v(vref_src)[0]/1024)
 echo "attenuation = $&attenuation"
 echo "track_error_lsb = $&track_error_lsb"
 echo "sequence_ns = $&sequence_ns"

@@ -40,9 +40,9 @@ Rinn vinn_src vinn 100
 * sampling front end
 Xboot_p vdd 0 vinp sample gate_p well_p bootstrap
 Xboot_n vdd 0 vinn sample gate_n well_n bootstrap
-Xcdac_p vdd 0 vref vinp gate_p well_p vcm sample rst_n top_p
+Xcdac_p vdd 0 vref vinp gate_p well_p vcm sample rst_n top_p top_n
 + p9 p_rest p_rest p_rest p_rest p_rest p_rest p_rest p_rest p_rest 0 cdac
-Xcdac_n vdd 0 vref vinn gate_n well_n vcm sample rst_n top_n
+Xcdac_n vdd 0 vref vinn gate_n well_n vcm sample rst_n top_n top_p
 + n9 n_rest n_rest n_rest n_rest n_rest n_rest n_rest n_rest n_rest vdd cdac
 
 * comparator input devices

@@ -26,7 +26,7 @@ COLUMNS = [
 PORTS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vref"), ("ipin", "vin"),
     ("ipin", "gate"), ("iopin", "well"), ("iopin", "vcm"), ("ipin", "sample"),
-    ("ipin", "rst_n"), ("iopin", "top"),
+    ("ipin", "rst_n"), ("iopin", "top"), ("iopin", "peer"),
 ] + [("ipin", f"b{bit}") for bit in "9876543210"] + [("ipin", "bd")]
 
 
@@ -60,10 +60,10 @@ class Schematic:
         self.label(x + 20, y + 30, bottom)
         self.label(x + 20, y, bulk, flip=1)
 
-    def cap(self, name, x, y, units, plus, minus):
+    def cap(self, name, x, y, units, plus, minus, side=UNIT_SIDE):
         self.lines.append(
             f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-            f"w={UNIT_SIDE} l={UNIT_SIDE} m={units} spiceprefix=X}}")
+            f"w={side} l={side} m={units} spiceprefix=X}}")
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
@@ -121,10 +121,22 @@ def build():
     sheet.wire("Cw_top", 3600, 0, "20f", "top")
     sheet.wire("Cw_gate", 3800, 0, "5f", "gate")
 
-    sheet.text(0, 1150, "Top-plate switch", 0.3)
-    sheet.mos("nmos", "Mtop_n", 0, 1300, 24.0, "top", "sample_buf", "vcm", "vss")
+    sheet.text(0, 1150, "Top-plate switches", 0.3)
+    sheet.mos("nmos", "Mtop_n", 0, 1300, 8.0, "top", "sample_buf", "vcm", "vss")
     sheet.mos("pmos", "Mtop_p", 300, 1300, 6.0, "top", "sample_b", "vcm", "vdd")
-    sheet.text(40, 1340, "The NMOS carries the tracking\ncurrent at ss_cold, where the PMOS\nhardly conducts at vcm. Its leakage\nat ff_hot costs 0.05 LSB")
+    sheet.mos("nmos", "Mshort", 0, 1700, 3.0, "top", "sample_buf", "peer", "vss")
+    sheet.text(40, 1340, "Each plate leaves vcm by the tracking\ncurrent times the switch resistance, and\nwith one NMOS to vcm near threshold at\nss_cold that departure bent the sample")
+    sheet.text(40, 1740, "Half of the switch between the two top\nplates, peer being the other array's.\nIts ends move in opposite directions, so\nit takes the differential current with\nlittle bending.\nWider, it leaks too much at ff_hot, where\nthe plates stand 0.9 V apart")
+
+    sheet.text(500, 1650, "Gate kicked above vdd while tracking", 0.3)
+    sheet.gate("dlygate4sd2_1", "xlate", 600, 1800, "sample_late", "sample")
+    sheet.gate("nand2_1", "xkick_b", 800, 1800, "kick_b", "sample", "sample_late")
+    sheet.gate("inv_1", "xkick", 1000, 1800, "kick", "kick_b")
+    sheet.gate("nand2_1", "xcharge_b", 800, 1950, "charge_b", "sample", "kick_b")
+    sheet.mos("pmos", "Mgate_up", 1200, 1800, 2.0, "sample_buf", "charge_b", "vdd", "vdd")
+    sheet.mos("nmos", "Mgate_down", 1200, 2000, 4.0, "sample_buf", "sample_b", "vss", "vss")
+    sheet.cap("Ckick", 1400, 1800, 1, "sample_buf", "kick", side="2u")
+    sheet.text(540, 2050, "sample_buf is charged to vdd and then kicked\nabove it, so the switches conduct several times\nbetter at ss_cold. The kick stays small enough\nto keep sample_buf below 1.6 V at ff_hot, and\nMgate_up, off before the kick, bleeds it there")
 
     sheet.text(600, 1150, "Hold at vcm in reset", 0.3)
     sheet.mos("nmos", "Mhold_n", 600, 1300, 1.0, "top", "hold", "vcm", "vss")
@@ -132,9 +144,8 @@ def build():
     sheet.gate("inv_1", "xhold", 700, 1450, "hold", "rst_n")
     sheet.text(640, 1500, "Reset leaves sample low, so without\nthis switch the top plates float and\nthe first sample pulls vcm off")
 
-    sheet.text(900, 1150, "Sample buffers", 0.3)
+    sheet.text(900, 1150, "Sample inverter", 0.3)
     sheet.gate("inv_2", "xinvert", 1000, 1300, "sample_b", "sample")
-    sheet.gate("inv_4", "xbuffer", 1200, 1300, "sample_buf", "sample_b")
 
     sheet.text(1500, 1150, "Driver enable, late on the falling edge of sample only", 0.3)
     sheet.gate("dlygate4sd3_1", "xdelay", 1600, 1300, "sample_b_delayed", "sample_b")

@@ -358,8 +358,8 @@ Xcomparator vdd 0 top_n top_p outp outn reset_b amplify amplify_b tail_gate comp
 Xlatch vdd 0 outn outp decision decision_b sr_latch
 Xboot_p vdd 0 vinp sample gate_p well_p bootstrap
 Xboot_n vdd 0 vinn sample gate_n well_n bootstrap
-Xdac_p vdd 0 vref vinp gate_p well_p vcm sample rst_n top_p {bits_p} 0 cdac
-Xdac_n vdd 0 vref vinn gate_n well_n vcm sample rst_n top_n {bits_n} vdd cdac
+Xdac_p vdd 0 vref vinp gate_p well_p vcm sample rst_n top_p top_n {bits_p} 0 cdac
+Xdac_n vdd 0 vref vinn gate_n well_n vcm sample rst_n top_n top_p {bits_n} vdd cdac
 
 * inputs
 {inputs}

@@ -7,11 +7,12 @@ Xbias vdd vss vref vcm vtail bias
 * sampling front end
 * The N array takes the inverted trial bits and its dummy sits at vref, the P dummy at vss,
 * so every threshold falls on a whole LSB. Both arrays hold their top plates at vcm while rst_n is low.
+* Each array holds half of the switch between the two top plates, so peer is the other top plate.
 Xboot_p vdd vss vinp sample gate_p well_p bootstrap
 Xboot_n vdd vss vinn sample gate_n well_n bootstrap
-Xdac_p vdd vss vref vinp gate_p well_p vcm sample rst_n top_p
+Xdac_p vdd vss vref vinp gate_p well_p vcm sample rst_n top_p top_n
 + trial9 trial8 trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 vss cdac
-Xdac_n vdd vss vref vinn gate_n well_n vcm sample rst_n top_n
+Xdac_n vdd vss vref vinn gate_n well_n vcm sample rst_n top_n top_p
 + trial_b9 trial_b8 trial_b7 trial_b6 trial_b5 trial_b4 trial_b3 trial_b2 trial_b1 trial_b0 vdd cdac
 
 * comparator and decision latch

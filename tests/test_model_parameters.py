@@ -29,7 +29,7 @@ MP2 Y B n1 VDD sg13_lv_pmos w=1.12u l=0.13u
 
 def array_netlist(split_msb=False, drop=None, copies=None, stray=False):
     """A cdac of the real port order, its capacitors named so that a reader by name would go wrong."""
-    lines = [KIT_CELLS, ".subckt cdac vdd vss vref vin gate well vcm sample rst_n top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0",
+    lines = [KIT_CELLS, ".subckt cdac vdd vss vref vin gate well vcm sample rst_n top peer b9 b8 b7 b6 b5 b4 b3 b2 b1 b0",
              "+ bd"]
     for index, bit in enumerate([str(bit) for bit in range(9, -1, -1)] + ["d"]):
         units = 1 if bit == "d" else 2 ** int(bit)

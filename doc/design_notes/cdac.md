@@ -1,6 +1,6 @@
 # cdac design notes
 
-Each side has 1025 unit capacitors of 1.15 x 1.15 um, sampled on their bottom plates through bootstrapped NMOS switches in the isolated well while a transmission gate holds the top plate at vcm. The schematic is typed out by cells/cdac_sch.py. After sampling, the drivers are enabled only once the bootstrap has released the gates and emptied the well, so that no bottom plate is pulled below a well still at vin.
+Each side has 1025 unit capacitors of 1.15 x 1.15 um, sampled on their bottom plates through bootstrapped NMOS switches in the isolated well while a transmission gate holds the top plate at vcm. A 2 um NMOS in each array joins the two top plates while sampling, and the NMOS switches take a gate kicked above vdd. The schematic is typed out by cells/cdac_sch.py. After sampling, the drivers are enabled only once the bootstrap has released the gates and emptied the well, so that no bottom plate is pulled below a well still at vin.
 
 While rst_n is low the sample switches are idle and sample stays low, so a small transmission gate (Mhold_n, Mhold_p) holds the top plate at vcm instead. The down drivers are enabled one gate after the ups (down_enable_b), so that no bottom plate is pulled down while the ups are still off.
 
@@ -17,10 +17,11 @@ While rst_n is low the sample switches are idle and sample stays low, so a small
 | sample | input | high while tracking |
 | rst_n | input | low in reset, holds the top plate at vcm |
 | top | inout | top plate, to the comparator input |
+| peer | inout | the other array's top plate, through this array's half of the switch between them |
 | b9 to b0 | input | trial bits, high drives the bottom plate to vref |
 | bd | input | dummy unit, tied high on the N side and low on the P side |
 
-rst_n was added after sample. Every instance in spice/sar_adc.spice and in the benches connects it to the converter's rst_n or to the bench's flip-flop reset.
+rst_n was added after sample. Every instance in spice/sar_adc.spice and in the benches connects it to the converter's rst_n or to the bench's flip-flop reset. peer was added after top. The P array takes top_n there and the N array top_p, and bootstrap_soa, which has one array, ties it to vcm.
 
 ## Tracking too slow at ss_cold
 
@@ -49,6 +50,56 @@ In reset sample is low, so the top plates were connected to nothing and drifted 
 ## Bit input pushed above vdd
 
 With the wider ups, bootstrap_soa at ff_hot printed 8 lines for the up NAND gates (/work/runs/frontend/soa_v2). The bench drives all twenty-two bit inputs from one flip-flop. The bit sat on input A, whose NMOS is next to the output, so when enable fell at the start of tracking and every up_b rose, the gate-drain capacitance kicked the shared bit net up to 1.596 V, against 1.582 V with the narrower ups (Vgb of the A device, limit 1.6 V, in a copy of the ff_hot deck in /work/runs/frontend/probe_soa). The Vds lines came from net1 between the two NMOS, left floating by enable. enable now takes input A and the bit input B, whose NMOS holds net1 at vss while the bit is high. With the inputs swapped the bit net rose only 85 mV above vdd and no line was printed (probe_soa/swap).
+
+## Third harmonic of the sampler at ss_cold
+
+model_parameters found the third harmonic of the held 2.49 MHz sine at -48.9 dBc at ss_cold, against -72 at tt and -76 at ff_hot, where the SNDR row needs about -70. At ss_cold the top-plate NMOS had its source at vcm and only 0.58 V on its gate, which left it near threshold. The top plates then carried the tracking current well away from vcm, and not in proportion to it. In /work/runs/params/ss_cold_3 the top difference at the sampling instant was 102 mV per unit of input slope for small slopes and 85 mV at the peak, and the plate above vcm moved 58 mV while the one below moved 26 mV.
+
+The fix has two parts. A 3 um NMOS in each array (Mshort) joins the two top plates while sampling. Both of its ends move around vcm in opposite directions, so it takes the differential tracking current with far less bending than a switch to vcm. The gate of the NMOS switches (sample_buf) is charged to vdd at the start of tracking and then kicked above vdd through a 2 x 2 um cap_cmim, which makes them several times stronger at ss_cold and leaves them off as before once sampling ends. The switch to vcm is now 8 um, since it carries only the common mode, and the narrower switches keep the leakage at ff_hot within its row. The kick is limited by the SOA check, and the shorting switch by the leakage.
+
+### How the attempts were run
+
+The first attempts are scratch runs. Each is a copy of the ss_cold folder of ss_cold_3 with the cdac subcircuit edited in cells.spice. Its sampler and settle decks were rerun and the figures read with `model_parameters.py --read`. Leakage came from copies of the cdac_tracking deck at ff_hot (/work/runs/sampler/base_tracking, 128 s, leak_lsb 0.062). The last attempts (e1 to e4) are `signoff sim` runs of the worktree. Every folder is under /work/runs/sampler.
+
+### The first sample was off
+
+With an ideal 50 ohm switch in place of the transmission gate (diag_ideal_ss), the third harmonic was still -67.7 dBc. The two largest residuals came from the first sample of each run, 1.4 and 1.1 mV above the fitted sine. The first sample after the operating point finds the bootstrap capacitors charged straight from vdd (gate drive 0.97 V, against 0.94 V and less in the later samples), so it lags the input less. With one sample taken and not read ahead of each run, the ideal switch gave -72.7 dBc (diag_ideal_warm_ss). model_parameters.py now takes that warm-up sample. With the old cdac it gave -77.3 dBc at tt, -84.0 at ff_hot and -48.7 at ss_cold (warm_tt, warm_ff_hot, warm_ss_cold, 124, 129 and 145 s).
+
+### Attempts at ss_cold
+
+| Run | Change | Seconds | harmonic3 (dBc) | harmonic2 (dBc) | delay (ns) |
+|---|---|---|---|---|---|
+| a0_warm_ss | none, warm-up sample | 306 | -48.6 | -68.4 | -6.71 |
+| diag_ideal_warm_ss | ideal 50 ohm switch | 300 | -72.7 | -69.1 | -1.08 |
+| a1_wide2_ss | Mtop_n 48 um, Mtop_p 12 um, no warm-up sample | 179 | -65.2 | -65.2 | -3.62 |
+| b1_short12_ss | 12 um shorting switch in each array, Mtop 24/6 um | 305 | -73.8 | -70.0 | -2.67 |
+| b2_series24_ss | 24 um in each array, in series through a middle node | 325 | -64.4 | -70.6 | -3.65 |
+| c1_boost_ss | Mtop_n gate kicked, 2.5 um kick capacitor | 337 | -62.3 | -69.1 | -1.35 |
+| c2_boost35_ss | the same with a 3.5 um kick capacitor | 300 | -67.5 | -69.0 | -1.21 |
+| c3_boost_w12_ss | 2.5 um kick capacitor, Mtop_n 12 um | 300 | -68.3 | -68.4 | -1.33 |
+| d1_combo_ss | 3.5 um kick, 2 um shorting switch, Mtop_n 12 um | 200 | -72.0 | -68.9 | -1.16 |
+| e1_params | 2 um kick, 2 um shorting switch, Mtop_n 12 um | 166 | -66.0 | -68.4 | -1.33 |
+| e2_params | 2.7 um kick, 3 um shorting switch, Mtop_n 8 um | 153 | -72.2 | -69.0 | -1.17 |
+| e3_params | 2.2 um kick, the same switches | 148 | -70.1 | -68.9 | |
+| e4_params | 2 um kick, the same switches | E4SECONDS | E4H3 | E4H2 | E4DELAY |
+
+The scratch seconds are the sampler and settle decks run one after the other, except a1 and d1, which ran their two sampler decks side by side. The e runs are whole model_parameters runs.
+
+### What limited each change
+
+Widening the switch helps the harmonic, but at ff_hot the top-plate NMOS is the main leak. Twice the width gave leak_lsb 0.115, trial_charge_lsb 0.055 and settle_error_lsb 0.079 (ta1_wide2_ff, 154 s).
+
+A wide shorting switch fails the leakage row. After sampling the top plates stand up to 0.9 V apart with its gate at 0 V, and at ff_hot an sg13_lv_nmos of 0.13 um leaks 1.39 nA per um at 0.94 V, against 0.89 nA per um for the switch to vcm at 0.47 V. Its charge also moves from one plate straight to the other, which counts twice. In series form (b2's switch, tb2_series24_ff) leak_lsb was 0.47, trial_charge_lsb 0.35 and settle_error_lsb 0.17, most of it the middle node's own charge running into the lower plate. The run of b1's switch at ff_hot (tb1_short12_ff) gave leak_lsb 2.9, but that figure is not valid, as the next section explains.
+
+A longer channel does not buy a better ratio of on to off current. In a DC run of one device, 100 mV across it around vcm at ss_cold against 0.47 V across it with its gate at 0 V at ff_hot, the ratio was 2300 at 0.13 and 0.2 um and 1600 at 0.5 um, because the short device has the higher threshold (devices/). A PMOS leaks 150 times less when off, but conducts 28 times less at ss_cold. A higher gate voltage does buy it. At ss_cold the 0.13 um NMOS conducts 6 times as much with its gate at 1.2 V and 14 times as much at 1.3 V, and the gate is at 0 V in hold whatever it was while tracking.
+
+The kick alone (c1 to c3) left the harmonic between -62 and -68 dBc. The held values then bend the other way from before (sampler_a3_per_v2 -0.0018 to -0.0032, against +0.0087), and we have not found the cause of that term. With the shorting switch as well the term fell to about -0.0011. The kick scales with vdd, so its size is set at ff_hot. With a 3.5 um capacitor sample_buf reached 1.71 V there (td1_combo_ff). With 2.7 um bootstrap_soa at ff_hot printed 3157 lines, Vgb of Mtop_n and Mshort and Vds and Vgd of Mgate_down up to 1.65 V (e2_soa), and with 2.2 um still 797 lines at 1.607 V (e3_soa). With 2 um it printed none (e1_soa).
+
+With the sixteen samples, 0.5 mV at one sample moves the harmonic by several dB, so figures near -70 dBc are close to the resolution of the bench.
+
+### Leakage through the shorting switch
+
+cdac_tracking senses the current into each peer pin (Vpeer_p, Vpeer_n) and adds twice the charge moved from one plate to the other to the charge through the vcm pins. The current into a peer pin also charges that switch's junctions on the other plate, which is no loss, and over the MSB trial, where the plates move by 0.9 V, it is larger than the leakage itself. The bench therefore integrates it from 0.3 ns after the top plates open, when both are near vcm as they are again at the end, so that this part cancels, and the MSB trial falls inside. msb_trial_charge still counts the vcm pins alone, as its row says, and the leakage of the shorting switch over the MSB trial is counted in top_plate_leakage.
 
 ## Results
 
