@@ -1,6 +1,6 @@
 # cdac design notes
 
-Each side has 1025 unit capacitors of 1.15 x 1.15 um, sampled on their bottom plates through bootstrapped NMOS switches in the isolated well while a transmission gate holds the top plate at vcm. A 2 um NMOS in each array joins the two top plates while sampling, and the NMOS switches take a gate kicked above vdd. The schematic is typed out by cells/cdac_sch.py. After sampling, the drivers are enabled only once the bootstrap has released the gates and emptied the well, so that no bottom plate is pulled below a well still at vin.
+Each side has 1025 unit capacitors of 1.15 x 1.15 um, sampled on their bottom plates through bootstrapped NMOS switches in the isolated well while a transmission gate holds the top plate at vcm. A 3 um NMOS in each array joins the two top plates while sampling, and the NMOS switches take a gate kicked above vdd. The schematic is typed out by cells/cdac_sch.py. After sampling, the drivers are enabled only once the bootstrap has released the gates and emptied the well, so that no bottom plate is pulled below a well still at vin.
 
 While rst_n is low the sample switches are idle and sample stays low, so a small transmission gate (Mhold_n, Mhold_p) holds the top plate at vcm instead. The down drivers are enabled one gate after the ups (down_enable_b), so that no bottom plate is pulled down while the ups are still off.
 
@@ -53,9 +53,9 @@ With the wider ups, bootstrap_soa at ff_hot printed 8 lines for the up NAND gate
 
 ## Third harmonic of the sampler at ss_cold
 
-model_parameters found the third harmonic of the held 2.49 MHz sine at -48.9 dBc at ss_cold, against -72 at tt and -76 at ff_hot, where the SNDR row needs about -70. At ss_cold the top-plate NMOS had its source at vcm and only 0.58 V on its gate, which left it near threshold. The top plates then carried the tracking current well away from vcm, and not in proportion to it. In /work/runs/params/ss_cold_3 the top difference at the sampling instant was 102 mV per unit of input slope for small slopes and 85 mV at the peak, and the plate above vcm moved 58 mV while the one below moved 26 mV.
+model_parameters found the third harmonic of the held 2.49 MHz sine at -48.9 dBc at ss_cold, against -72 at tt and -76 at ff_hot, where the SNDR row needs about -70. At ss_cold the top-plate NMOS had its source at vcm and only 0.58 V on its gate, which left it near threshold. The top plates then carried the tracking current well away from vcm, and not in proportion to it. In /work/runs/params/ss_cold_3 the top difference at the sampling instant, divided by the cosine of the sine's phase, was 102 mV where the input moved slowly and 85 mV at its zero crossings, and there the plate above vcm moved 58 mV while the one below moved 26 mV.
 
-The fix has two parts. A 3 um NMOS in each array (Mshort) joins the two top plates while sampling. Both of its ends move around vcm in opposite directions, so it takes the differential tracking current with far less bending than a switch to vcm. The gate of the NMOS switches (sample_buf) is charged to vdd at the start of tracking and then kicked above vdd through a 2 x 2 um cap_cmim, which makes them several times stronger at ss_cold and leaves them off as before once sampling ends. The switch to vcm is now 8 um, since it carries only the common mode, and the narrower switches keep the leakage at ff_hot within its row. The kick is limited by the SOA check, and the shorting switch by the leakage.
+The fix has two parts. A 3 um NMOS in each array (Mshort) joins the two top plates while sampling. Both of its ends move around vcm in opposite directions, so it takes the differential tracking current with far less bending than a switch to vcm. The gate of the NMOS switches (sample_buf) is charged to vdd at the start of tracking and then kicked above vdd through a 2 x 2 um cap_cmim, which makes them several times stronger at ss_cold and leaves them off as before once sampling ends. The switch to vcm is now 8 um, since it carries only the common mode, and the narrower switches keep the leakage at ff_hot within its row. The kick is limited by the SOA check, and the shorting switch by the leakage. At ss_cold the third harmonic is now -68.9 dBc, which meets the -68 dBc asked of the sampler but not the -70 dBc of the noise budget.
 
 ### How the attempts were run
 
@@ -80,8 +80,8 @@ With an ideal 50 ohm switch in place of the transmission gate (diag_ideal_ss), t
 | d1_combo_ss | 3.5 um kick, 2 um shorting switch, Mtop_n 12 um | 200 | -72.0 | -68.9 | -1.16 |
 | e1_params | 2 um kick, 2 um shorting switch, Mtop_n 12 um | 166 | -66.0 | -68.4 | -1.33 |
 | e2_params | 2.7 um kick, 3 um shorting switch, Mtop_n 8 um | 153 | -72.2 | -69.0 | -1.17 |
-| e3_params | 2.2 um kick, the same switches | 148 | -70.1 | -68.9 | |
-| e4_params | 2 um kick, the same switches | E4SECONDS | E4H3 | E4H2 | E4DELAY |
+| e3_params | 2.2 um kick, the same switches | 148 | -70.1 | -68.9 | -1.22 |
+| e4_params | 2 um kick, the same switches | 161 | -68.9 | -69.0 | -1.27 |
 
 The scratch seconds are the sampler and settle decks run one after the other, except a1 and d1, which ran their two sampler decks side by side. The e runs are whole model_parameters runs.
 
@@ -89,7 +89,7 @@ The scratch seconds are the sampler and settle decks run one after the other, ex
 
 Widening the switch helps the harmonic, but at ff_hot the top-plate NMOS is the main leak. Twice the width gave leak_lsb 0.115, trial_charge_lsb 0.055 and settle_error_lsb 0.079 (ta1_wide2_ff, 154 s).
 
-A wide shorting switch fails the leakage row. After sampling the top plates stand up to 0.9 V apart with its gate at 0 V, and at ff_hot an sg13_lv_nmos of 0.13 um leaks 1.39 nA per um at 0.94 V, against 0.89 nA per um for the switch to vcm at 0.47 V. Its charge also moves from one plate straight to the other, which counts twice. In series form (b2's switch, tb2_series24_ff) leak_lsb was 0.47, trial_charge_lsb 0.35 and settle_error_lsb 0.17, most of it the middle node's own charge running into the lower plate. The run of b1's switch at ff_hot (tb1_short12_ff) gave leak_lsb 2.9, but that figure is not valid, as the next section explains.
+A wide shorting switch fails the leakage row. After sampling the top plates stand up to 0.9 V apart with its gate at 0 V, and at ff_hot an sg13_lv_nmos of 0.13 um leaks 1.39 nA per um at 0.94 V, against 0.89 nA per um for the switch to vcm at 0.47 V. Its charge also moves from one plate straight to the other, which counts twice. In series form (b2's switch, tb2_series24_ff) leak_lsb was 0.47, trial_charge_lsb 0.35 and settle_error_lsb 0.17, most of it the middle node's own charge running into the lower plate. The run of b1's switch at ff_hot (tb1_short12_ff) gave leak_lsb 2.9, but that figure is not valid. It was integrated from 2 ns after sampling, when the plates already stood 0.9 V apart, so it counts the charging of junctions described in the next section as the plates come back together.
 
 A longer channel does not buy a better ratio of on to off current. In a DC run of one device, 100 mV across it around vcm at ss_cold against 0.47 V across it with its gate at 0 V at ff_hot, the ratio was 2300 at 0.13 and 0.2 um and 1600 at 0.5 um, because the short device has the higher threshold (devices/). A PMOS leaks 150 times less when off, but conducts 28 times less at ss_cold. A higher gate voltage does buy it. At ss_cold the 0.13 um NMOS conducts 6 times as much with its gate at 1.2 V and 14 times as much at 1.3 V, and the gate is at 0 V in hold whatever it was while tracking.
 
@@ -97,13 +97,37 @@ The kick alone (c1 to c3) left the harmonic between -62 and -68 dBc. The held va
 
 With the sixteen samples, 0.5 mV at one sample moves the harmonic by several dB, so figures near -70 dBc are close to the resolution of the bench.
 
+### Open: sample_buf above 1.6 V at ff, 1.32 V and -40 C
+
+At the crossing ff, 1.32 V and -40 C (`signoff sim signoff/sar_adc.toml bootstrap_soa --corner ff_hot --at temp=-40 --out /work/runs/sampler/e4_soa_ff_cold/`, 48 s) bootstrap_soa printed 2974 lines. They are Vgb of Mtop_n and Mshort, and Vds, Vdb and Vgd of Mgate_down, all up to 1.643 V, so sample_buf rises 43 mV above the rating there. At 105 C the leakage of Mgate_up bleeds the kick and keeps it below 1.6 V. Two further lines, for the hold inverter xhold at 1.70 V, were not looked into, and this crossing was not run with the old cdac. Driving the kick from vref instead of vdd (f1_soa_ff_cold, 44 s) still gave 2688 lines at 1.641 V, with -69.2 dBc at ss_cold (f1_params_ss_cold, 147 s), so most of the excess is not the size of the kick, and we have not found where it comes from. The cdac must not count as closed at the corners until this crossing passes.
+
 ### Leakage through the shorting switch
 
 cdac_tracking senses the current into each peer pin (Vpeer_p, Vpeer_n) and adds twice the charge moved from one plate to the other to the charge through the vcm pins. The current into a peer pin also charges that switch's junctions on the other plate, which is no loss, and over the MSB trial, where the plates move by 0.9 V, it is larger than the leakage itself. The bench therefore integrates it from 0.3 ns after the top plates open, when both are near vcm as they are again at the end, so that this part cancels, and the MSB trial falls inside. msb_trial_charge still counts the vcm pins alone, as its row says, and the leakage of the shorting switch over the MSB trial is counted in top_plate_leakage.
 
 ## Results
 
-Schematic runs from the worktree after the changes above, with `signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --out /work/runs/frontend/RUN`.
+Schematic runs with the shorting switch and the kicked gate, one bench at one corner, with `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --out /work/runs/sampler/RUN_CORNER/` (the ss_cold runs of cdac_tracking and model_parameters went to e4_tracking and e4_params).
+
+| Row or figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| sampler_harmonic3_dbc | -68 dBc | -76.6 | -68.9 | -84.4 | e4_params |
+| sampler_harmonic2_dbc | | -74.1 | -69.0 | -78.2 | e4_params |
+| sampler_delay_ns | | -0.89 | -1.27 | -0.80 | e4_params |
+| top_parasitic_ff | | 108.6 | 108.2 | 109.2 | e4_params |
+| tracking_error (track_error_lsb) | 0.25 LSB | 0.0013 | 0.00076 | 0.0034 | e4_tracking |
+| end_of_sampling (sequence_ns) | 1.5 ns | 0.957 | 1.385 | 0.761 | e4_tracking |
+| sampling_order (order_margin_ns) | at least 0 | 0.102 | 0.100 | 0.075 | e4_tracking |
+| msb_settling (settle_error_lsb) | 0.25 LSB | 0.0042 | 0.0021 | 0.051 | e4_tracking |
+| top_plate_leakage (leak_lsb) | 0.1 LSB | 0.0018 | 0.0048 | 0.083 | e4_tracking |
+| msb_trial_charge (trial_charge_lsb) | 0.1 LSB | 0.000044 | 0.00010 | 0.011 | e4_tracking |
+| first_vcm (vcm_error_mv) | 10 mV | 0.90 | 0.82 | 0.89 | e4_reset |
+| bootstrap_soa (soa_warnings) | 0 | 0 | 0 | 0 | e4_soa |
+| well_forward_bias (forward_bias_mv) | 300 mV | 244 | 222 | 250 | e4_soa |
+
+A model_parameters run took 134 to 161 s, cdac_tracking 162 s at ff_hot and 243 s at ss_cold, bootstrap_soa about 45 s and frontend_reset about 12 s. adc_codes was run once at tt (`signoff sim signoff/sar_adc.toml adc_codes --corner tt --out /work/runs/sampler/e4_codes/`, 874 s). All eight inputs converted to their ideal codes, code_error_lsb = 0, at 124.0 uW against 115.4 uW before. It was not run at ss_cold or ff_hot.
+
+Before the shorting switch and the kicked gate, schematic runs from the worktree with `signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --out /work/runs/frontend/RUN` gave the following.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
