@@ -20,7 +20,9 @@ module comparator_model
     // evaluations that reset ended before a decision; the logic reads a late 1 from the
     // falling clock edge on, release_delay earlier, so it sees more late decisions than this
     integer cut_short;
-    integer this_evaluation;
+    integer decision_due;
+    logic decided;
+    logic decision_sign;
     real difference;
     real decision_time;
 
@@ -31,6 +33,8 @@ module comparator_model
         tau = lookup("decision_tau_s") * 1e9;
         noise_seed = option("noise_seed", 1) * 2 + 2;
         evaluation = 0;
+        decision_due = 0;
+        decided = 1'b1;
         cut_short = 0;
         outp = 1'b1;
         outn = 1'b1;
@@ -41,7 +45,7 @@ module comparator_model
     // cut short by reset leaves both low until then.
     always @(posedge reset_b) begin
         evaluation = evaluation + 1;
-        this_evaluation = evaluation;
+        decided = 1'b0;
         outp = 1'b0;
         outn = 1'b0;
 
@@ -50,21 +54,22 @@ module comparator_model
         difference = inp - inn - threshold + noise * $dist_normal(noise_seed, 0, NormalScale) / real'(NormalScale);
         decision_time = t1mv + tau * $ln(1.0e-3 / (($abs(difference) > 1.0e-12) ? $abs(difference) : 1.0e-12));
         if (decision_time < 0.002) decision_time = 0.002;
-        fork : waiting
-            #(decision_time - 0.001);
-            @(negedge reset_b);
-        join_any
-        disable waiting;
+        decision_sign = difference > 0.0;
+        decision_due <= #(decision_time - 0.001) evaluation;
+    end
 
-        if (reset_b && evaluation == this_evaluation) begin
-            if (difference > 0.0) outp = 1'b1;
+    // a decision due after reset has fallen belongs to an evaluation that was cut short
+    always @(decision_due) begin
+        if (reset_b && decision_due == evaluation) begin
+            decided = 1'b1;
+            if (decision_sign) outp = 1'b1;
             else outn = 1'b1;
-        end else begin
-            cut_short = cut_short + 1;
         end
     end
 
     always @(negedge reset_b) begin
+        if (!decided) cut_short = cut_short + 1;
+        decided = 1'b1;
         outp = 1'b1;
         outn = 1'b1;
     end
