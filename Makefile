@@ -9,7 +9,7 @@ CELLS := comparator phase_gen sr_latch bootstrap cdac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/sar_logic.spice
 
-.PHONY: all setup netlists logic layout picture test signoff check logic-sim model model-long shifted-inputs threshold-step offset-corners crossings clean
+.PHONY: all setup netlists logic layout picture test signoff check logic-sim model model-long plots shifted-inputs threshold-step offset-corners crossings clean
 
 all: netlists logic layout
 
@@ -73,6 +73,10 @@ CORNER ?= tt
 # the model at one corner with its block runs, without the transistor run
 model: setup all
 	signoff sim signoff/sar_adc.toml model_alone --corner $(CORNER) --out build/signoff/model
+
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --model $(MODEL_RUN) --offsets $(OFFSET_RUN)
 
 model-long: setup all
 	signoff sim signoff/sar_adc.toml model_long --corner $(CORNER) --out build/signoff/model_long

@@ -134,8 +134,14 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
        sit below the NAND threshold during amplification, so the latch reads q = qb = 1.
      - low
      - The model uses the latch's real rule, so a late decision keeps the bit.
-     - Not covered yet. The rule belongs to the real-number model and its logic bench, which are
-       not built and stand in signoff/pending.
+     - The model's comparator drops both outputs as the amplifier phase starts and releases the
+       loser only when its decision time has passed, and its SR latch reads q = qb = 1 from two
+       low inputs. logic_sim's late run (benches/logic_sim.sv, a slowed decision law in
+       tests/cases/logic_late_parameters.txt) puts inputs within 0.228 LSB of trial levels, where
+       decisions come after the falling edge, and checks every code and every late decision
+       against its own reference: 250 decisions read late, no failure (logic/2, 5.6 s). With the
+       block figures at tt a decision is late only below about 0.4 uV at the comparator, so the
+       model's own records hardly meet the rule (logic notes).
    * - R12
      - The plan did not say which latch output keeps the bit, nor that the diode switches must pass
        levels near vdd.
@@ -197,7 +203,9 @@ estimated wire on each core node of the comparator.
      - vn_mv_rms 0.34, 0.30 and 0.39 mV on the schematic (phase factors 1.10, 1.06 and 1.11,
        comparator/final_sinkfix) and 0.28, 0.25 and 0.32 mV extracted
        (lead/signoff_1_sar_adc), held by the project row noise_budget (at most 0.85 mV).
-       tests/test_comparator_noise.py checks the weighting.
+       tests/test_comparator_noise.py checks the weighting. The model draws this noise for
+       every decision, and its SNDR at the worst corner is 59.5 dB at ss_cold (lead/model_2),
+       with the sampler repaired under M1.
    * - V3
      - Code 1002 converted as 1000 at tt, because the down drivers turned on about 100 ps before
        the up drivers and the P top plate dipped to -0.41 V.
@@ -291,3 +299,52 @@ estimated wire on each core node of the comparator.
        run by ``make crossings``.
      - lead/crossings: every row met except decision_time at ss_hot_low (4.26 ns) and two
        safe-operating-area lines at ff_cold_high, both listed in signoff/pending (sar_adc notes).
+
+Found while building the model
+------------------------------
+
+The block runs of the model bench and the model's first records showed three more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - At ss_cold the held value of a full-scale 2.49 MHz sine had a third harmonic of -48.9
+       dBc, against the -70 dBc that 56 dB leaves distortion. The top-plate NMOS, its source at
+       vcm and 0.58 V on its gate, carried the tracking current 60 to 80 mV away from vcm and not
+       in proportion to it. The model bench gave SNDR 53.8 dB there.
+     - high
+     - Each array holds half of a 3 um switch between the two top plates while sampling, whose
+       ends move in opposite directions, so it takes the differential current linearly. The
+       gate of the top-plate switches is kicked above vdd while tracking, and Mtop_n is 8 um.
+       cdac gains the port peer, the other array's top plate.
+     - model_parameters gives -76.6, -68.9 and -84.4 dBc at tt, ss_cold and ff_hot
+       (sampler/e4_params_*), and every cdac and bootstrap row holds at the three corners
+       (sampler/e4_*, cdac notes). A wider switch leaked too much at ff_hot, the shorting
+       switch alone too, and the kick alone reached -68 dBc at best. The kicked gate reaches
+       1.643 V at ff, 1.32 V, -40 C, above the 1.6 V rating, which stands in signoff/pending
+       under crossings.
+   * - M2
+     - The first model took the sampler as a static cubic fitted to the Nyquist sine. At
+       ss_cold that moved DC inputs by 2 to 3 LSB (agreement 3 LSB) and gave INL 1.97 LSB,
+       while the transistors convert DC exactly (lead/model_1).
+     - medium
+     - The sampler's error is a polynomial in the first and second derivatives of the input at
+       the sampling instant, because the switches carry C dv/dt, so it vanishes at DC and keeps
+       the part in phase with the sine.
+     - tests/test_model_parameters.py recovers known terms from a synthetic sine. The model
+       bench's agreement and INL at every corner are under Results of the README (lead/model_2).
+   * - M3
+     - With 80 hits a code the worst DNL of one mismatch draw at tt read 0.48, 0.36 and 0.34 LSB
+       for three noise seeds, because the comparator's noise spreads the transitions and the
+       histogram's count noise adds to the worst code.
+     - low
+     - The model bench's ramp takes 200 hits a code, and make model-long takes 512.
+     - Scratch runs of the model with the parameters of lead/model_1 at tt, noise seeds 1 to 3.
+

@@ -33,37 +33,41 @@ conversion logic.
 
 ## Results
 
-Unless a row says otherwise, the figures come from `signoff run signoff/sar_adc.toml` on this
-design (run signoff_1_sar_adc under /work/runs/lead on the design machine), the run that CI
-repeats at every landing. The clean-clone CI run of this landing (ci1, 1791 s) gave the same
-figures. The comparator is simulated from its extracted layout and every other
-block from its schematic, which signoff still labels "met on the schematic", so the tables say
-which figure depends on the drawn comparator. Worst means the worst of tt, ss_cold (ss, 1.08 V,
--40 C) and ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. The
-[design review](doc/design_review.rst) keeps the findings behind these figures.
+The comparator's figures come from `signoff run signoff/sar_adc.toml` of the landing before this
+one (run signoff_1_sar_adc under /work/runs/lead on the design machine), since the comparator has
+not changed. The converter's codes and power and the model's rows come from the model bench
+(`signoff sim signoff/sar_adc.toml model`, runs lead/model_2 at tt and ss_cold and
+lead/model_2_ff_hot), which converts the eight test inputs again as transistors with the repaired
+sampling switches of this landing (design review, M1). The logic's rows come from logic_sim and
+logic_flow (runs logic/2 and flow/3). The comparator is simulated from its extracted layout and
+every other block from its schematic, which signoff still labels "met on the schematic", so the
+tables say which figure depends on the drawn comparator. Worst means the worst of tt, ss_cold
+(ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), each with vref = 1.0 V. The
+[datasheet](doc/datasheet.md) gives the figures at each corner with the main curves, and the
+[design review](doc/design_review.rst) keeps the findings behind them.
 
 | Row of the specification | Limit | Figure | Corner | Netlist | Met |
 |---|---|---|---|---|---|
 | Decision time, 1 mV input | at most 3 ns | 2.95 ns | ss_cold (tt 2.36, ff_hot 2.31) | comparator extracted | yes |
 | Offset sigma, 30 mismatch samples | at most 2 mV | 1.29 mV | tt | comparator extracted | yes |
-| Eight codes at typical, worst error | at most 2 LSB | 0 LSB | tt | comparator extracted | yes |
-| Eight codes at every corner, worst error | at most 4 LSB | 0 LSB | every corner (ss_cold from run ss_cold_rerun, see below) | comparator extracted | yes |
-| Power from vdd and vref, logic included | at most 200 uW | 123 uW | tt | comparator extracted | yes |
+| Eight codes at typical, worst error | at most 2 LSB | 0 LSB | tt (lead/model_2, transistor run) | comparator extracted | yes |
+| Eight codes at every corner, worst error | at most 4 LSB | 0 LSB | every corner (lead/model_2, lead/model_2_ff_hot) | comparator extracted | yes |
+| Power from vdd and vref, logic included | at most 200 uW | 124 uW | tt (lead/model_2, transistor run) | comparator extracted | yes |
 | Amplifier-phase pole, real part | below 0 | -596 MHz | ss_cold (tt -634, ff_hot -689) | comparator extracted | yes |
 | Regeneration pole, real part | above 0 | 382 MHz | ss_cold (tt 421, ff_hot 447) | comparator extracted | yes |
 | Input-referred noise, fitted to the phase (stretch) | at most 0.4 mV | 0.32 mV | ff_hot (tt 0.28, ss_cold 0.25) | comparator extracted | yes |
 | Offset sigma predicted from 1% steps (stretch) | none | 1.36 mV | tt | comparator extracted, the clean-clone CI run ci1 | printed |
-| DNL and INL (model) | 0.5 and 1 LSB | not built | | | pending |
-| SNDR near Nyquist (model) | at least 56 dB | not built | | | pending |
-| Model against transistors | within 1 LSB | not built | | | pending |
-| SNDR (stretch) | at least 59 dB | not built | | | pending |
-| Logic bench, reset test and flow | see the specification | not built | | | pending |
-
-In signoff_1 the adc_codes run at ss_cold completed, but an overflow in the Newton steps of its
-operating point put an error line in its log, so signoff took no value, and cdac_tracking at
-ss_cold ran past its 10 minutes on a loaded machine. Both benches were mended (power is formed
-after the run, and cdac_tracking has 20 minutes) and run again at ss_cold (run ss_cold_rerun):
-every code exact (worst error 0 LSB, 99 uW), and the cdac rows as in the table below.
+| DNL, mismatch draw 1 | at most 0.5 LSB | 0.35 LSB | every corner within 0.01 (lead/model_2, lead/model_2_ff_hot) | model | yes |
+| INL, mismatch draw 1 | at most 1 LSB | 0.27 LSB | ss_cold (tt 0.25, ff_hot 0.26) | model | yes |
+| SNDR, 2.489 MHz at -0.5 dBFS | at least 56 dB | 59.5 dB | ss_cold (tt 60.0, ff_hot 59.9) | model | yes |
+| SNDR (stretch) | at least 59 dB | 59.5 dB | ss_cold | model | yes |
+| Model against transistors, eight codes | at most 1 LSB | 0 LSB | every corner | model, comparator extracted | yes |
+| Mismatches in the logic testbench | 0 | 0 of 2500 conversions | no corner (logic/2) | RTL in the model | yes |
+| Conversions checked | at least 1000 | 2500 | no corner (logic/2) | RTL in the model | yes |
+| Outputs unknown after reset, Icarus | 0 | 0 | no corner (logic/2) | RTL | yes |
+| Flow violations, routing, antenna, design rules | 0 | 0 | slow and fast Liberty (flow/3) | routed logic | yes |
+| Worst setup slack, 5% derate | at least 0 | 0.163 ns | slow Liberty (flow/3) | routed logic | yes |
+| Worst hold slack, 5% derate | at least 0 | 0.110 ns | fast Liberty (flow/3) | routed logic | yes |
 
 The comparator is also checked on its own by `signoff run signoff/comparator.toml` (run
 layout/signoff_3): DRC clean, LVS matched (60 devices), 152 fF of extracted wiring, and the
@@ -86,15 +90,15 @@ The project adds rows of its own for the block figures that the design review as
 | Noise, the comparator's share of 56 dB | at most 0.85 mV | 0.32 mV | ff_hot | comparator extracted |
 | vtail droop as the tail turns on | at most 2% | 0.74% | ff_hot | comparator extracted |
 | Latch threshold less the comparator's low level | at least 100 mV | 545 mV | ss_cold | comparator extracted |
-| Tracking error after a full-scale step | at most 0.25 LSB | 0.129 LSB | ss_cold (ss_cold_rerun) | schematic |
-| End of sampling, sample falling to drivers on | at most 1.5 ns | 1.35 ns | ss_cold (ss_cold_rerun) | schematic |
-| Smallest gap in the end-of-sampling order | above 0 | 0.075 ns | ff_hot | schematic |
-| MSB settling error after 5.6 ns | at most 0.25 LSB | 0.048 LSB | ff_hot | schematic |
-| Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.062 LSB | ff_hot | schematic |
-| Charge from vcm before the first evaluation | at most 0.1 LSB | 0.030 LSB | ff_hot | schematic |
-| vcm at the first evaluation after reset | at most 10 mV off | 0.86 mV | ff_hot | schematic |
-| Safe-operating-area lines of bootstrap and DAC | 0 | 0 | all | schematic |
-| Forward bias of an isolated p-well | at most 300 mV | 251 mV | ff_hot | schematic |
+| Tracking error after a full-scale step | at most 0.25 LSB | 0.0034 LSB | ff_hot (sampler/e4_tracking) | schematic |
+| End of sampling, sample falling to drivers on | at most 1.5 ns | 1.385 ns | ss_cold (sampler/e4_tracking) | schematic |
+| Smallest gap in the end-of-sampling order | above 0 | 0.075 ns | ff_hot (sampler/e4_tracking) | schematic |
+| MSB settling error after 5.6 ns | at most 0.25 LSB | 0.051 LSB | ff_hot (sampler/e4_tracking) | schematic |
+| Top-plate leakage over the bit cycles | at most 0.1 LSB | 0.083 LSB | ff_hot (sampler/e4_tracking) | schematic |
+| Charge from vcm before the first evaluation | at most 0.1 LSB | 0.011 LSB | ff_hot (sampler/e4_tracking) | schematic |
+| vcm at the first evaluation after reset | at most 10 mV off | 0.90 mV | tt (sampler/e4_reset) | schematic |
+| Safe-operating-area lines of bootstrap and DAC | 0 | 0 | all (sampler/e4_soa) | schematic |
+| Forward bias of an isolated p-well | at most 300 mV | 250 mV | ff_hot (sampler/e4_soa) | schematic |
 | reset_b while sampling | at most 0.1 V | 0.37 mV | ff_hot | schematic |
 | Settled vcm | 0.49 to 0.51 V | 0.5001 V | ff_hot | schematic |
 | Settled vtail | 0.31 to 0.5 V | 0.334 V | ff_hot (ss_cold 0.470) | schematic |
@@ -106,13 +110,17 @@ Runs outside CI, each recorded in the design notes or the design review:
 
 | Run | Result |
 |---|---|
-| `make shifted-inputs`, inputs 0.25 LSB off centre both ways, three corners | every code exact (lead/shifted_schematic, comparator schematic) |
+| `make shifted-inputs`, inputs 0.25 LSB off centre both ways, three corners | every code exact (lead/shifted_schematic, comparator schematic, before the sampling switches of M1) |
 | `make offset-corners`, 30 samples | 1.47 mV at ss_cold, 1.39 mV at ff_hot (comparator/offset_corners, comparator schematic) |
 | `make threshold-step` and its finer shifts, M1 stepped by 2 mV | codes move by 0.6 to 0.9 LSB against 1.11 LSB predicted from the slow ramp, so the match within 0.25 LSB is not shown (design review, R5 and V8) |
-| `make crossings`, five crossings of the ranges | decision_time misses at ss, 1.08 V, 105 C (4.04 ns) and ff, 1.08 V, 105 C (3.27 ns), and bootstrap_soa prints two lines at ff, 1.32 V, -40 C; every other row met (lead/crossings, lead/crossings_extracted) |
+| `make crossings`, five crossings of the ranges, before the sampling switches of M1 | decision_time misses at ss, 1.08 V, 105 C (4.04 ns) and ff, 1.08 V, 105 C (3.27 ns), and bootstrap_soa prints two lines at ff, 1.32 V, -40 C; every other row met (lead/crossings, lead/crossings_extracted) |
+| bootstrap_soa at ff, 1.32 V, -40 C with the sampling switches of M1 | 2974 lines, the kicked gate at 1.643 V against 1.6 V (sampler/e4_soa_ff_cold), listed in signoff/pending |
+| `make model-long` at tt, 512 hits a code, four mismatch draws, inputs at 0.12 to 2.49 MHz | worst DNL 0.36 LSB, INL 0.29 LSB, SNDR 59.5 dB, all from draw 3 (lead/model_long_2) |
 
 The comparator draws 35 uW at tt (comparator_decision, extracted), above the 25 uW that the plan
-gave it, and the logic 59 uW. One adc_codes run takes 15 to 20 minutes on one thread.
+gave it, and the logic 60 uW. One adc_codes run takes 15 to 20 minutes on one thread, and the
+model bench at one corner about as long, because it runs adc_codes again beside its block runs and
+records.
 
 ## Using the IP
 
@@ -138,8 +146,9 @@ conversion.
 ## Tools
 
 The project needs the tools of the machine image and the IHP SG13G2 kit under `$PDK_ROOT`
-(ngspice, xschem, Yosys, KLayout, Magic, Netgen and Python 3 with NumPy and pytest), and the
-sign-off command `signoff`.
+(ngspice, xschem, Yosys, KLayout, Magic, Netgen, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3 with NumPy and pytest), and the sign-off
+command `signoff`. The datasheet's plots (`doc/plots.py`) also need matplotlib.
 `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which lists every figure not met yet
 and every part of the specification not built yet.
@@ -155,7 +164,9 @@ Tests, which build everything, run the project's own tests and then the sign-off
     make check
 
 Both install the Python packages that they use. While designing, one bench at one corner is
-`signoff sim signoff/sar_adc.toml BENCH --corner tt`.
+`signoff sim signoff/sar_adc.toml BENCH --corner tt`. The model runs on its own with
+`make model` (one corner, `CORNER=tt` by default, block runs and the model's records without the
+transistor run), and `make logic-sim` and `make flow` run the logic's testbenches and its flow.
 
 ## Layout of the repository
 
@@ -164,10 +175,12 @@ Both install the Python packages that they use. While designing, one bench at on
 | cells | xschem schematics of the leaf cells (cdac.sch is typed out by cdac_sch.py) |
 | spice | the hand-written top level |
 | rtl, synth | conversion logic and its synthesis onto the kit's standard cells |
-| benches | ngspice testbenches |
+| model | the real-number SystemVerilog model around the RTL of the logic |
+| flow | the OpenROAD-flow-scripts configuration, constraints and timing script of the logic |
+| benches | ngspice testbenches, and the SystemVerilog testbenches of the model and the logic |
 | measure | Python measurements that the benches call |
 | tests | tests of the measurements, test inputs (cases) and planted faults (faults) |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | layout | the comparator's KLayout script, the own LU.b and wide-metal check, and the picture script ([layout](doc/comparator_layout.png)) |
 | corners | the crossings of the supply, temperature and passive ranges, run by `make crossings` outside CI |
-| doc | design review, design notes and datasheet |
+| doc | [datasheet](doc/datasheet.md) with its plots and their script, design review and design notes |

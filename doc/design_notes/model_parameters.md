@@ -37,6 +37,9 @@ For the sampler, each sample tracks for four clock cycles after the drivers held
 
 Schematic of every block but the comparator, which is extracted. Run folders are under /work/runs/params/.
 
+These are the values of the first script, with the first cdac and the static sampler fit. The
+model bench prints the current ones (lead/model_2, lead/model_2_ff_hot).
+
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator_threshold (mV) | -0.050 | -0.026 | -0.033 |
@@ -74,3 +77,14 @@ Bit 4 settles most slowly at every corner (0.65 ns at ss_cold), because its up d
 At ss_cold the held value of the 2.49 MHz sine departs from the fitted cubic by up to 3.4 mV (1.7 LSB), and its third harmonic is -48.9 dBc, of which the cubic term captures -54.5 dBc. At tt and ff_hot the harmonics stay below -68 dBc. A model built on these parameters will lose SNDR at ss_cold, and the harmonics alone would cap it near 49 dB against the 56 dB row.
 
 The error comes with the input's rate. A copy of sampler_0 from an earlier ten-phase version of the script, at ss_cold with the sine at 0.249 MHz (/work/runs/params/probe_ss_cold/slow, five phases), held every value within 0.15 mV of a straight line after its 5.8 ns lag. In the 2.49 MHz run of that version (/work/runs/params/try3_ss_cold) the top plates carried the tracking current 60 to 80 mV away from vcm at the end of tracking, while vcm itself stayed within 5 mV of 0.5 V at the sampling instants (/work/runs/params/probe_ss_cold/vcm). At ss_cold the top-plate NMOS has only about 0.58 V of gate drive at 1.08 V, so its resistance depends on the signal. The tracking time constant of 6.7 ns meets the 7.5 ns budget, which was set for settling, not for distortion near Nyquist. The cause has not been confirmed by a changed circuit, and nothing in cdac was changed here.
+
+Since then the sampler runs take one warm-up sample that is not read, because the first sample
+after the operating point finds its bootstrap capacitor charged straight from vdd and was held
+about 1.4 mV off. The cdac now joins the two top plates while sampling and kicks the gate of its
+top-plate switches above vdd, which brings the third harmonic at ss_cold to -68.9 dBc (cdac notes,
+run sampler/e4_params_ss_cold). The model no longer takes the static cubic above. Its sampler error
+is a polynomial in the first and second derivatives of the input at the sampling instant
+(sampler_r1_v to sampler_c1r2_v, with sampler_level_v and sampler_rate_v_per_s as scales), fitted
+to the same held values, so it vanishes for a DC input as the transistor codes do, and it keeps the
+part of the error in phase with the sine. With the static cubic, the model bench at ss_cold gave
+INL 1.97 LSB and codes 2 to 3 LSB away from the transistors' (run lead/model_1).
