@@ -72,24 +72,9 @@ module logic_sim;
     endtask
 
     // own reader of the parameter file
+    // the model's own reader of the parameter file
     function automatic real figure(input string name);
-        integer file;
-        integer count;
-        string key;
-        real value;
-
-        file = $fopen(parameters, "r");
-        if (file == 0) $fatal(1, "logic_sim: cannot open %s", parameters);
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", key, value);
-            if (count == 2 && key == name) begin
-                $fclose(file);
-                return value;
-            end
-        end
-        $fclose(file);
-        $fatal(1, "logic_sim: %s holds no %s", parameters, name);
-        return 0.0;
+        return model_parameters::lookup(name);
     endfunction
 
     function automatic real magnitude(input real value);

@@ -11,7 +11,7 @@ benches/logic_sim.sv clocks the model at 14.286 ns, which is the 70 MHz period o
 grid, and applies a new input 1 ns after each falling edge that starts tracking. Its reference is
 its own successive approximation over the trial levels (T - 512) LSB, with LSB = 2 vref / 1024.
 Whenever no decision is late, the reference must also equal floor(Vdiff / LSB) + 512 clipped to 0
-and 1023. The testbench reads the parameter file with its own reader and stops if the file is not
+and 1023. The testbench reads the parameter file through the model's reader and stops if the file is not
 ideal (a sampler with no offset or distortion terms, comparator threshold 0, binary capacitors with
 a one-unit dummy) or if the run has noise or mismatch.
 
