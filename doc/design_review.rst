@@ -122,13 +122,15 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
      - Top level at most 5 minutes a corner with no forced small step, offset samples coarse then
        fine, model at most 10 minutes.
      - The landing of the first cut took 1481 s for one whole run of .ci/run in a clean
-       clone with an empty HOME on 8 cores (spec 1463 s, fault half_tail 12.5 s). This
-       landing's clean-clone run took 1791 s (/work/runs/ci1): for signoff/comparator.toml
-       DRC 6.8 s, LVS 0.8 s, extraction 0.8 s, spec 34.9 s and faults 32.2 s, and for
-       signoff/sar_adc.toml spec 1661 s and faults 43 s, with every figure as in
-       lead/signoff_1_sar_adc. The three adc_codes runs, 15 to 20 minutes each on one
-       thread, set the length (V11). The report gives no seconds for a single bench, so
-       those were not read.
+       clone with an empty HOME on 8 cores (spec 1463 s, fault half_tail 12.5 s). The landing
+       of the drawn comparator took 1791 s (ci1). This landing, with the model bench, the
+       logic's testbenches and its flow, took 2521 s (ci4): for signoff/comparator.toml DRC
+       8.3 s, LVS 0.9 s, extraction 0.9 s, spec 30.4 s and faults 27.2 s, and for
+       signoff/sar_adc.toml spec 2049 s and faults 396 s (early_valid, half_tail and
+       short_capacitor, the last running the model alone at tt), ending in SIGNOFF PASS. The
+       model bench's transistor runs, 15 to 20 minutes a corner beside the three adc_codes
+       runs, set the length, so the 30-minute aim is missed by about 12 minutes (V11). The
+       report gives no seconds for a single bench, so those were not read.
    * - R11
      - A late comparator was said to leave the previous decision in the latch, but both outputs
        sit below the NAND threshold during amplification, so the latch reads q = qb = 1.
@@ -291,7 +293,9 @@ estimated wire on each core node of the comparator.
      - Trapezoidal integration at reltol=1e-3 without the forced step, on the repaired
        circuits with the extracted comparator, stopped with timestep too small at 625 ns
        (tt), 224 ns (ss_cold) and 9 ns (ff_hot) (lead/probe_trap), so CI keeps its 100 ps
-       step. The seconds of each check are under R10.
+       step. The fault on a model figure runs the model alone at tt (short_capacitor, caught
+       with DNL 0.88 LSB in ci4), so it adds no transistor run. The seconds of each check are
+       under R10.
    * - V12
      - The crossings with opposite passives need corners outside the locked set.
      - low

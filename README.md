@@ -69,8 +69,12 @@ tables say which figure depends on the drawn comparator. Worst means the worst o
 | Worst setup slack, 5% derate | at least 0 | 0.163 ns | slow Liberty (flow/3) | routed logic | yes |
 | Worst hold slack, 5% derate | at least 0 | 0.110 ns | fast Liberty (flow/3) | routed logic | yes |
 
-The comparator is also checked on its own by `signoff run signoff/comparator.toml` (run
-layout/signoff_3): DRC clean, LVS matched (60 devices), 152 fF of extracted wiring, and the
+The clean-clone run of .ci/run on this landing (ci4, 2521 s) repeated these figures. Its
+`signoff run signoff/sar_adc.toml` ended in SIGNOFF PASS, with all 37 rows met, among them the
+project row dnl_model_alone at 0.345 LSB (the model alone at tt, which the planted fault
+short_capacitor fails with 0.88 LSB), and the faults early_valid, half_tail and short_capacitor
+caught. The comparator is also checked on its own by `signoff run signoff/comparator.toml` (run
+layout/signoff_3, and again in ci4): DRC clean, LVS matched (60 devices), 152 fF of extracted wiring, and the
 decision time as above. That configuration ends in SIGNOFF OPEN, because the bench drives the
 extracted comparator through the schematics of bias, phase_gen and sr_latch, which are not drawn.
 
@@ -105,6 +109,7 @@ The project adds rows of its own for the block figures that the design review as
 | SR latch delay | at most 0.25 ns | 0.204 ns | ss_cold | schematic |
 | SR latch hold error | at most 10 mV | 0.085 mV | ss_cold | schematic |
 | SR latch outputs with both inputs low | at least 0.97 V | 1.08 V | ss_cold | schematic |
+| DNL of the model alone at tt, the fault's short row | at most 0.5 LSB | 0.345 LSB | tt (ci4) | model |
 
 Runs outside CI, each recorded in the design notes or the design review:
 
