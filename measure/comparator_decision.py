@@ -7,17 +7,20 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import comparator_devices  # noqa: E402
+from measure import comparator_devices, comparator_threshold_step  # noqa: E402
 from measure.waveforms import MeasureError, crossings, read_wrdata, spans  # noqa: E402
 
 COLUMNS = [
-    "reset_b", "amplify", "q", "qb", "outp", "outn", "inp", "inn",
+    "reset_b", "amplify", "decision", "decision_b", "outp", "outn", "inp", "inn",
     "vtail", "ramp", "probe_out", "supply_current", "load_n_current", "load_p_current",
 ]
+# the first conversion's ten evaluations warm up, the second conversion's are judged
 SETTLE_CYCLES = 10
 LOW_WINDOW = 1e-9
 DROOP_LEAD = 0.1e-9
 LEAST_INPUT = 0.25e-3
+# a larger input would flatter the 1 mV row
+MOST_INPUT = 1.1e-3
 
 
 def read_waveforms(path):
@@ -41,32 +44,62 @@ def judged_cycles(time, waves, vdd):
 
 
 def decision(time, waves, vdd, start, end):
-    """Time from reset_b rising to the latch output that must fall crossing 0.1 vdd.
+    """Times from reset_b rising to the latch output that must fall and to the losing comparator
+    output, each crossing 0.1 vdd, and the input's sign.
 
-    With inp above inn the comparator pulls outn low, so q is the output that falls."""
-    difference = value_at(time, waves["inp"], start) - value_at(time, waves["inn"], start)
+    With inp above inn the comparator pulls outn low, the latch sets decision, and decision_b falls.
+    Where the input repeats the last sign the latch output is low already, and its time is None."""
+    difference = input_difference(time, waves, start)
     if abs(difference) < LEAST_INPUT:
         raise MeasureError(f"input of {difference * 1e3:.3f} mV at {start * 1e9:.2f} ns has no clear sign")
-    falling, holding = ("q", "qb") if difference > 0 else ("qb", "q")
+    if abs(difference) > MOST_INPUT:
+        raise MeasureError(f"input of {difference * 1e3:.3f} mV at {start * 1e9:.2f} ns is above {MOST_INPUT * 1e3:g} mV")
+    positive = difference > 0
+    falling, holding = ("decision_b", "decision") if positive else ("decision", "decision_b")
+    losing = "outn" if positive else "outp"
+    if value_at(time, waves[holding], end) < 0.9 * vdd or value_at(time, waves[falling], end) > 0.1 * vdd:
+        raise MeasureError(f"the latch does not hold the decision at {end * 1e9:.2f} ns")
+    output = crossings(time, waves[losing], 0.1 * vdd, False)
+    output = output[(output > start) & (output < end)]
+    if not len(output):
+        raise MeasureError(f"{losing} does not fall in the evaluation at {start * 1e9:.2f} ns")
+    if value_at(time, waves[falling], start) < vdd / 2:
+        return None, output[0] - start, positive
     found = crossings(time, waves[falling], 0.1 * vdd, False)
     found = found[(found > start) & (found < end)]
     if not len(found):
         raise MeasureError(f"{falling} does not fall in the evaluation at {start * 1e9:.2f} ns")
-    if value_at(time, waves[holding], end) < 0.9 * vdd or value_at(time, waves[falling], end) > 0.1 * vdd:
-        raise MeasureError(f"the latch does not hold the decision at {end * 1e9:.2f} ns")
-    return found[0] - start, difference > 0
+    return found[0] - start, output[0] - start, positive
+
+
+def input_difference(time, waves, moment):
+    return value_at(time, waves["inp"], moment) - value_at(time, waves["inn"], moment)
+
+
+def input_range(time, waves, vdd):
+    """Smallest and largest input magnitude at the start of the judged evaluations."""
+    sizes = [abs(input_difference(time, waves, start)) for start, _ in judged_cycles(time, waves, vdd)]
+    return min(sizes), max(sizes)
+
+
+def decision_times(time, waves, vdd):
+    """Worst latch decision over the judged changes of sign, and worst comparator output over the
+    changes and over the repeats. Both signs must change the latch."""
+    worst = {True: None, False: None}
+    outputs = {"change": None, "repeat": None}
+    for start, end in judged_cycles(time, waves, vdd):
+        delay, output, positive = decision(time, waves, vdd, start, end)
+        kind = "repeat" if delay is None else "change"
+        outputs[kind] = output if outputs[kind] is None else max(outputs[kind], output)
+        if delay is not None and (worst[positive] is None or delay > worst[positive]):
+            worst[positive] = delay
+    if None in worst.values():
+        raise MeasureError("the judged cycles do not change the latch with both input signs")
+    return max(worst.values()), outputs
 
 
 def decision_time(time, waves, vdd):
-    """The worse polarity over the judged cycles; both polarities must appear."""
-    worst = {True: None, False: None}
-    for start, end in judged_cycles(time, waves, vdd):
-        delay, positive = decision(time, waves, vdd, start, end)
-        if worst[positive] is None or delay > worst[positive]:
-            worst[positive] = delay
-    if None in worst.values():
-        raise MeasureError("the judged cycles do not hold both input signs")
-    return max(worst.values())
+    return decision_times(time, waves, vdd)[0]
 
 
 def latch_threshold(time, waves, vdd):
@@ -80,7 +113,7 @@ def low_levels(time, waves, vdd):
     """Highest level of each comparator output in the last LOW_WINDOW of its losing evaluations."""
     levels = {"outp": None, "outn": None}
     for start, end in judged_cycles(time, waves, vdd):
-        difference = value_at(time, waves["inp"], start) - value_at(time, waves["inn"], start)
+        difference = input_difference(time, waves, start)
         losing = "outn" if difference > 0 else "outp"
         window = (time >= end - LOW_WINDOW) & (time <= end)
         if not numpy.any(window):
@@ -151,11 +184,13 @@ def load_currents(netlist_text):
     return probes, lines
 
 
-def deck(template, header, netlist, netlist_text):
-    """The bench deck with the run's header and cells, saving and writing the load currents."""
+def deck(template, header, netlist, netlist_text, kit_cells=None):
+    """The bench deck with the run's header and cells, saving and writing the load currents.
+
+    kit_cells is a file of the standard cells that the bench's stand-ins need beyond the blocks'."""
     probes, sums = load_currents(netlist_text)
     lines = template.splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"]
+    body = [lines[0], f".include {header}", f".include {netlist}"] + ([f".include {kit_cells}"] if kit_cells else [])
     for line in lines[1:]:
         if line.startswith("save "):
             line += " " + " ".join(probes)
@@ -173,8 +208,9 @@ def simulate(folder):
     with open(os.path.join(root, "benches", "comparator_decision.sp")) as handle:
         template = handle.read()
     with open(netlist) as handle:
-        text = deck(template, header, netlist, handle.read())
-    comparator_devices.simulate(folder, text)
+        netlist_text = handle.read()
+    cells = comparator_threshold_step.write_kit_cells(folder, [template, netlist_text])
+    comparator_devices.simulate(folder, deck(template, header, netlist, netlist_text, cells))
 
 
 def main():
@@ -183,7 +219,14 @@ def main():
     if "--simulate" in sys.argv:
         simulate(folder)
     time, waves = read_waveforms(os.path.join(folder, "comparator_decision.txt"))
-    print(f"decision_time_ns = {decision_time(time, waves, vdd) * 1e9:.4f}")
+    worst, outputs = decision_times(time, waves, vdd)
+    print(f"decision_time_ns = {worst * 1e9:.4f}")
+    for kind, value in outputs.items():
+        if value is not None:
+            print(f"{kind}_output_ns = {value * 1e9:.4f}")
+    smallest, largest = input_range(time, waves, vdd)
+    print(f"input_min_mv = {smallest * 1e3:.4f}")
+    print(f"input_max_mv = {largest * 1e3:.4f}")
     print(f"latch_threshold_mv = {latch_threshold(time, waves, vdd) * 1e3:.1f}")
     print(f"latch_margin_mv = {latch_margin(time, waves, vdd) * 1e3:.1f}")
     print(f"vtail_droop_pct = {vtail_droop(time, waves, vdd):.3f}")

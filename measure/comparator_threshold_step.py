@@ -66,6 +66,18 @@ def kit_cells(texts, kit_text):
     return "\n".join(blocks[name] for name in missing) + "\n"
 
 
+def write_kit_cells(folder, texts):
+    """Writes the kit cells that the texts need into folder and returns the file's path."""
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    with open(kit) as handle:
+        cells = kit_cells(texts, handle.read())
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "kit_cells.spice")
+    with open(path, "w") as handle:
+        handle.write(cells)
+    return path
+
+
 def included(text):
     """Texts of the deck's relative includes, read from the bench folder."""
     texts = []
@@ -83,13 +95,9 @@ def main():
     for path in (BENCH, header, netlist):
         with open(path) as handle:
             texts.append(handle.read())
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    with open(kit) as handle:
-        cells = kit_cells(included(texts[0]) + [texts[2]], handle.read())
-    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
-        handle.write(cells)
+    cells = write_kit_cells(folder, included(texts[0]) + [texts[2]])
     text = deck(texts[0], header, netlist, texts[1], texts[2])
-    text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {os.path.join(folder, 'kit_cells.spice')}\n", 1)
+    text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {cells}\n", 1)
     log = comparator_devices.simulate(folder, text)
     for line in log.splitlines():
         if FIGURE.match(line):

@@ -11,7 +11,8 @@ from time import monotonic
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import comparator_devices, comparator_noise, comparator_poles, offset_sensitivity  # noqa: E402
+from measure import comparator_devices, comparator_noise, comparator_poles, comparator_threshold_step  # noqa: E402
+from measure import offset_sensitivity  # noqa: E402
 from measure.waveforms import MeasureError, crossings, read_wrdata  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -25,11 +26,12 @@ BITS = [9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
 ARRAY = [str(bit) for bit in BITS] + ["dummy"]
 
 # decision times, the levels differential and measured from the comparator's threshold
+SAMPLE_CYCLES = 4
 SETTLE_CYCLES = 8
 # Above about 1 mV the amplifier phase and the output sense set a floor and the law bends, and only
 # small inputs come near the end of the half cycle, so the fit takes the small ones.
 DECISION_LEVELS = [1e-3, 0.3e-3, 0.1e-3]
-DECISION_COLUMNS = ["clk", "reset_b", "q", "qb", "inp", "inn"]
+DECISION_COLUMNS = ["clk", "reset_b", "decision", "decision_b", "inp", "inn"]
 
 # settling of one bit at a time, after a sample of a DC input
 SETTLE_INPUT = -0.5
@@ -319,24 +321,39 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", *lines, ".endc", "", ".end", ""])
 
 
-def decision_deck(template, header, netlist, threshold):
-    """benches/comparator_decision.sp with inputs at threshold +-level, the sign alternating every cycle."""
+def replace_source(text, name, line):
+    """The deck with the source called name, continuation lines included, replaced by line."""
+    text, count = re.subn(rf"(?m)^{name} .*(\n\+.*)*$", lambda _: line, text)
+    if count != 1:
+        raise MeasureError(f"comparator_decision.sp has no single {name} line")
+    return text
+
+
+def decision_deck(template, header, netlist, threshold, kit_cells):
+    """benches/comparator_decision.sp with one sample and then inputs at threshold +-level, the sign
+    changing every cycle, set through the arrays on the floating top plates."""
     magnitudes = [1e-3] * SETTLE_CYCLES + [level for level in DECISION_LEVELS for _ in range(2)]
     values = [threshold + magnitude * (-1) ** cycle for cycle, magnitude in enumerate(magnitudes)]
+    found = re.search(r"(?m)^\.param attenuation=(\S+)$", template)
+    if not found:
+        raise MeasureError("comparator_decision.sp has no attenuation parameter")
+    attenuation = float(found[1])
 
-    def pwl(sign):
-        points = [f"0 {sign * values[0] / 2:.6g}"]
-        for cycle, value in enumerate(values[1:], 1):
-            change = START + (cycle - 1) * PERIOD + PERIOD / 2 + 1e-9
-            points += [f"{change:.6g} {sign * values[cycle - 1] / 2:.6g}", f"{change + EDGE:.6g} {sign * value / 2:.6g}"]
-        return " ".join(points)
+    end = START + (SAMPLE_CYCLES - 0.5) * PERIOD
+    sample = f"Vsample sample 0 PWL(0 {{vdd}} {end:.6g} {{vdd}} {end + EDGE:.6g} 0)"
+    points = ["0 0"]
+    previous = 0
+    for cycle, value in enumerate(values, SAMPLE_CYCLES):
+        change = START + (cycle - 0.5) * PERIOD + 1e-9
+        level = value / attenuation / 2
+        points += [f"{change:.6g} {previous:.6g}", f"{change + EDGE:.6g} {level:.6g}"]
+        previous = level
+    bottom = f"Vbottom_p bottom_p 0 PWL({' '.join(points)})"
 
-    text = with_cells(template, header, netlist)
-    for name, node, sign in (("Vstep_p", "inp_source", 1), ("Vstep_n", "inn_source", -1)):
-        text, count = re.subn(rf"(?m)^{name} .*$", f"{name} {node} vcm PWL({pwl(sign)})", text)
-        if count != 1:
-            raise MeasureError(f"comparator_decision.sp has no single {name} line")
-    stop = START + len(values) * PERIOD
+    text = with_cells(template, header, netlist).replace(f".include {netlist}\n", f".include {netlist}\n.include {kit_cells}\n", 1)
+    text = replace_source(text, "Vsample", sample)
+    text = replace_source(text, "Vbottom_p", bottom)
+    stop = START + (SAMPLE_CYCLES + len(values)) * PERIOD
     vectors = " ".join(f"v({name})" for name in DECISION_COLUMNS)
     body = control([f"save {vectors}", f"tran 20p {stop:.6g}", f"wrdata decision_levels.txt {vectors}"])
     text, count = re.subn(r"(?ms)^\.control$.*", lambda _: body, text)
@@ -570,7 +587,7 @@ def decision_times(time, waves, vdd, threshold):
     for start in rises[SETTLE_CYCLES:cycles]:
         end = first_after(falls, start, "reset_b falling")
         level = float(numpy.interp(start, time, waves["inp"]) - numpy.interp(start, time, waves["inn"])) - threshold
-        falling, holding = ("q", "qb") if level > 0 else ("qb", "q")
+        falling, holding = ("decision_b", "decision") if level > 0 else ("decision", "decision_b")
         found = crossings(time, waves[falling], 0.1 * vdd, False)
         found = found[(found > start) & (found < end)]
         if not len(found):
@@ -647,7 +664,10 @@ def comparator_runs(folder, header, netlist, vdd, fresh):
         threshold = offset_sensitivity.trip(os.path.join(folder, "offset", "close"), vdd)
 
     template = read_text(os.path.join(ROOT, "benches", "comparator_decision.sp"))
-    simulate(folder, "decision", lambda: decision_deck(template, header, netlist, threshold), fresh)
+    path = os.path.join(folder, "decision")
+    deck = lambda: decision_deck(template, header, netlist, threshold,  # noqa: E731
+                                 comparator_threshold_step.write_kit_cells(path, [template, read_text(netlist)]))
+    simulate(folder, "decision", deck, fresh)
     time, waves = read_wrdata(os.path.join(folder, "decision", "decision_levels.txt"), DECISION_COLUMNS)
     points, reset, release = decision_times(time, waves, vdd, threshold)
     return threshold, points, reset, release

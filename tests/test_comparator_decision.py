@@ -1,3 +1,5 @@
+import os
+
 import numpy
 import pytest
 
@@ -15,15 +17,18 @@ def edge(time, start, rising, width=100e-12):
     return fraction if rising else 1 - fraction
 
 
-def waveforms(delays, low_levels=(0.0, 0.0), threshold=0.6, skip_fall=None):
-    """A bench run: each cycle's input sign alternates, and the latch output that must fall does so
-    delays[sign] after reset_b rises. skip_fall names a cycle whose output never falls."""
+def waveforms(delays, low_levels=(0.0, 0.0), threshold=0.6, skip_fall=None, signs=None, output_delay=1e-9):
+    """A bench run: each cycle's input sign alternates unless signs gives them, and where the sign
+    changes the latch output that must fall does so delays[sign] after reset_b rises. The losing
+    comparator output falls output_delay after reset_b rises. skip_fall names a cycle whose outputs
+    never fall."""
+    signs = signs or [cycle % 2 == 1 for cycle in range(CYCLES)]
     time = numpy.arange(0, CYCLES * PERIOD + 2e-9, STEP)
     waves = {name: numpy.zeros(len(time)) for name in comparator_decision.COLUMNS}
     waves["reset_b"][:] = 0
     waves["amplify"][:] = VDD
-    waves["q"][:] = VDD
-    waves["qb"][:] = 0
+    waves["decision_b"][:] = VDD
+    waves["decision"][:] = 0
     waves["outp"][:] = VDD
     waves["outn"][:] = VDD
     waves["vtail"][:] = 0.4
@@ -33,7 +38,7 @@ def waveforms(delays, low_levels=(0.0, 0.0), threshold=0.6, skip_fall=None):
     for cycle in range(CYCLES):
         start = 1e-9 + cycle * PERIOD
         end = start + PERIOD / 2
-        positive = cycle % 2 == 1
+        positive = signs[cycle]
         inside = (time >= start) & (time < start + PERIOD)
         difference = 0.5e-3 if positive else -0.5e-3
         waves["inp"][inside] = 0.5 + difference
@@ -42,16 +47,18 @@ def waveforms(delays, low_levels=(0.0, 0.0), threshold=0.6, skip_fall=None):
         waves["amplify"] -= VDD * (edge(time, start + 0.7e-9, True) - edge(time, end, True))
         dip = (time > start) & (time < start + 0.7e-9)
         waves["vtail"][dip] = 0.396
-        falling, holding = ("q", "qb") if positive else ("qb", "q")
+        falling, holding = ("decision_b", "decision") if positive else ("decision", "decision_b")
         losing = "outn" if positive else "outp"
         after = time >= start
         if cycle == skip_fall:
             continue
+        out = (time >= start + output_delay) & (time < end + 0.2e-9)
+        waves[losing][out] = low_levels[0 if losing == "outp" else 1]
+        if cycle and signs[cycle - 1] == positive:
+            continue
         fall = start + delays[positive]
         waves[falling][after] = VDD * edge(time[after], fall - 50e-12, False)
         waves[holding][after] = VDD * edge(time[after], fall - 100e-12, True)
-        out = (time >= fall - 0.5e-9) & (time < end + 0.2e-9)
-        waves[losing][out] = low_levels[0 if losing == "outp" else 1]
     waves["ramp"] = numpy.linspace(0, VDD, len(time))
     waves["probe_out"] = numpy.where(waves["ramp"] < threshold, VDD, 0.0)
     return time, waves
@@ -83,7 +90,32 @@ def test_output_that_never_falls_fails():
 
 def test_swapped_latch_outputs_fail():
     time, waves = waveforms({True: 2e-9, False: 2e-9})
-    waves["q"], waves["qb"] = waves["qb"].copy(), waves["q"].copy()
+    waves["decision"], waves["decision_b"] = waves["decision_b"].copy(), waves["decision"].copy()
+    with pytest.raises(comparator_decision.MeasureError):
+        comparator_decision.decision_time(time, waves, VDD)
+
+
+def test_repeated_signs_time_only_the_comparator_output():
+    signs = [False, True, True, False, False, True, False, True, True, True, False, False, True, False]
+    time, waves = waveforms({True: 2.0e-9, False: 2.5e-9}, signs=signs, output_delay=1.2e-9)
+    worst, outputs = comparator_decision.decision_times(time, waves, VDD)
+    assert worst == pytest.approx(2.49e-9, abs=5e-12)
+    assert outputs["change"] == pytest.approx(1.15e-9, abs=20e-12)
+    assert outputs["repeat"] == pytest.approx(1.15e-9, abs=20e-12)
+
+
+def test_a_sign_that_never_changes_the_latch_fails():
+    signs = [False] * 10 + [True] * 4
+    time, waves = waveforms({True: 2.0e-9, False: 2.0e-9}, signs=signs)
+    with pytest.raises(comparator_decision.MeasureError):
+        comparator_decision.decision_times(time, waves, VDD)
+
+
+def test_an_input_above_one_millivolt_fails():
+    time, waves = waveforms({True: 2.0e-9, False: 2.0e-9})
+    assert comparator_decision.input_range(time, waves, VDD) == pytest.approx((1e-3, 1e-3))
+    waves["inp"] = 0.5 + 1.2 * (waves["inp"] - 0.5)
+    waves["inn"] = 0.5 + 1.2 * (waves["inn"] - 0.5)
     with pytest.raises(comparator_decision.MeasureError):
         comparator_decision.decision_time(time, waves, VDD)
 
@@ -123,3 +155,34 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("0 1 2\nnot numbers\n")
     with pytest.raises(comparator_decision.MeasureError):
         comparator_decision.read_waveforms(path)
+
+
+# the bench's load against the synthesised logic
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                         "sg13g2_stdcell.spice")
+
+
+def readers(text, ports, net):
+    """(cell, pin) of every kit cell instance with a pin on net."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or not fields[-1].startswith("sg13g2_"):
+            continue
+        cell = fields[-1]
+        found += [(cell, pin) for pin, node in zip(ports[cell], fields[1:-1]) if node == net]
+    return sorted(found)
+
+
+def test_the_bench_loads_decision_as_the_logic_does():
+    with open(KIT_CELLS) as handle:
+        ports = {fields[1]: fields[2:] for fields in (line.split() for line in handle)
+                 if len(fields) > 1 and fields[0].lower() == ".subckt"}
+    with open(os.path.join(ROOT, "build", "logic", "sar_logic.spice")) as handle:
+        logic = readers(handle.read(), ports, "decision")
+    with open(os.path.join(ROOT, "benches", "comparator_decision.sp")) as handle:
+        bench = readers(handle.read(), ports, "decision")
+    assert len(logic) >= 8
+    assert bench == logic
