@@ -95,7 +95,7 @@ offset-corners: setup all
 		--out build/signoff/offset_corners
 
 # shortest bench of each block at the crossings of the ranges, four runs at a time
-CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
+CROSSING_CORNERS := tt_hot_low ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := comparator_decision phase_gen_timing sr_latch_function bias_levels cdac_tracking bootstrap_soa
 
 crossings: setup all

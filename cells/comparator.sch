@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 330 0 1 {name=p27 lab=tail}
 C {lab_pin.sym} -20 360 0 0 {name=p28 lab=tail_gate}
 C {lab_pin.sym} 20 360 0 1 {name=p29 lab=vss}
 C {lab_pin.sym} 20 390 0 1 {name=p30 lab=tail_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M12 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=p31 lab=tail_mid}
 C {lab_pin.sym} -20 500 0 0 {name=p32 lab=tail_enable}
 C {lab_pin.sym} 20 500 0 1 {name=p33 lab=vss}
@@ -69,7 +69,9 @@ C {lab_pin.sym} 460 400 0 1 {name=p37 lab=decided}
 T {M12 switches the tail on for the evaluation and cuts it
 once the outputs differ. We switch below M11 so its gate
 charge stays on vtail. Pulling the gate to vss in each
-reset let vtail sag by 7% over ten cycles.} 340 440 0 0 0.2 0.2 {}
+reset let vtail sag by 7% over ten cycles. The tail has
+little headroom at ss_cold, so M12 is 12 um: 8 um was
+0.09 ns slower there, and 4 um 0.4 ns.} 340 440 0 0 0.2 0.2 {}
 T {diode switches, closed while amplify is high} 800 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -430 0 1 {name=p38 lab=load_gate_n}

@@ -11,12 +11,13 @@ set_timing_derate -late 1.05
 
 # drivers
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y [get_ports decision]
+set_driving_cell -lib_cell sg13g2_nand2_2 -pin Y [get_ports decision]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
 
-# The SR latch after the comparator settles at most 3.5 ns after the rising edge (0.3 ns from clk
-# to the comparator's start, at most 3 ns of decision and the latch itself), and not before 0.3 ns.
-set_input_delay -clock clk -max 3.5 [get_ports decision]
+# The SR latch after the comparator settles at most 4.7 ns after the rising edge and not before
+# 0.3 ns. The 4.7 ns are 0.3 ns from clk to the comparator's start and 4.3 ns of decision, latch
+# included, which comparator_decision gives at ss, 1.08 V and 105 C, the slow Liberty's supply.
+set_input_delay -clock clk -max 4.7 [get_ports decision]
 set_input_delay -clock clk -min 0.3 [get_ports decision]
 
 # rst_n is asynchronous to the logic. We assume the microcontroller releases it within 5 ns after a

@@ -15,7 +15,7 @@ SIZES = {
     "M5": ("nmos", 4, 0.13, 1), "M6": ("nmos", 4, 0.13, 1),
     "M5b": ("pmos", 2, 0.13, 1), "M6b": ("pmos", 2, 0.13, 1),
     "M9": ("pmos", 1, 0.13, 1), "M10": ("pmos", 1, 0.13, 1),
-    "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 8, 0.13, 2),
+    "M11": ("nmos", 40, 0.5, 40), "M12": ("nmos", 12, 0.13, 2),
     "M13": ("pmos", 1.1, 0.35, 1), "M15": ("pmos", 1.1, 0.35, 1),
     "M14": ("nmos", 2, 0.5, 2), "M16": ("nmos", 2, 0.5, 2),
     "M17": ("nmos", 0.3, 0.13, 1), "M18": ("nmos", 0.3, 0.13, 1),
@@ -268,13 +268,24 @@ class Channel:
             self.draw_twist(twisted)
 
     def draw_twist(self, nets):
+        # each side ends at its own last landing, or at the farthest of its matched group, since the
+        # two nets of a pair see the same neighbours only where their ends mirror
+        ends = {}
+        for net in nets:
+            lefts = [x for x in self.landings[net] if x < 0]
+            rights = [x for x in self.landings[net] if x >= 0]
+            ends[net] = (min(lefts) - PAD / 2, max(rights) + PAD / 2)
+        for group in self.matched:
+            if all(net in ends for net in group):
+                reach = max(max(-ends[net][0], ends[net][1]) for net in group)
+                for net in group:
+                    ends[net] = (-reach, reach)
         for net in nets:
             left_slot, right_slot = self.slot(net, -1), self.slot(net, 1)
             y_left, y_right = self.level(left_slot), self.level(right_slot)
             lefts = [x for x in self.landings[net] if x < 0]
             rights = [x for x in self.landings[net] if x >= 0]
-            # each side ends at its own last landing, so the two nets stay equal only if their landings mirror
-            left_end, right_end = min(lefts) - PAD / 2, max(rights) + PAD / 2
+            left_end, right_end = ends[net]
             if left_slot < right_slot:
                 reach = -CROSS
                 if any(x > reach - PAD / 2 for x in lefts):
@@ -315,6 +326,18 @@ def trunk(net, x, channels):
     rect("Metal4", x - STRAP / 2, min(ys), x + STRAP / 2, max(ys), net)
     for y in ys:
         via(3, x, y, net)
+
+
+def riser(net, start, channel):
+    """A vertical Metal4 line from a pad straight up to the net's track, over a stack of vias."""
+    via(2, start.x, start.y, net)
+    via(3, start.x, start.y, net)
+    # the stacked pads alone are under the minimum area of Metal2 and Metal3
+    for name in ("Metal2", "Metal3"):
+        rect(name, start.x - PAD / 2, start.y - PAD / 2, start.x + PAD / 2, start.y + 0.4, net)
+    y = channel.land(net, start.x)
+    rect("Metal4", start.x - STRAP / 2, start.y, start.x + STRAP / 2, y, net)
+    via(3, start.x, y, net)
 
 
 def check_spacing():
@@ -382,9 +405,10 @@ def top_aligned(name, top_):
 
 # channels from the bottom up
 tail_channel = Channel("tail", ["vss", "tail", "tail_mid", "tail_gate"])
-# Empty tracks keep core_n from core_p, and each core node from the load gate that swings against it
-# while regenerating, since coupling between those counts twice.
-pair_channel = Channel("pair", ["tail_enable", None, "inp", None, "core_n", None, None, "core_p", None, "inn"],
+# The inputs float on the arrays' top plates, so a coupling that differs between them stays as an
+# input step. They are twisted between the core tracks, so each sees core_n along one half and core_p
+# along the other, and tail_enable rises from M12 on lines of its own outside the channel.
+pair_channel = Channel("pair", ["core_n", None, ("inp", "inn"), None, ("inn", "inp"), None, "core_p"],
                        [("core_n", "core_p"), ("inp", "inn")])
 switch_channel = Channel("switch", ["reset_b", None, ("core_n", "core_p"), None, ("load_gate_n", "load_gate_p"), None,
                                     "amplify", None, "amplify_b"])
@@ -547,7 +571,8 @@ top_channel.set_bottom(stage_y + max(finger(name) for name in ["M16", "M18", "M2
 stage_top = top_channel.top
 
 # substrate ring
-half_width = max(tail.box.right, pair_edge, stage_outer) + 1.0
+# room beyond M12 for the tail_gate line, which must clear the tail_enable line above M12's gate
+half_width = max(tail.box.right, pair_edge + 0.6, stage_outer) + 1.0
 ring_top = max(logic_top, stage_top) + 0.6
 for left, bottom, right, top_ in [(-half_width - RING, 0, half_width + RING, RING),
                                   (-half_width - RING, ring_top, half_width + RING, ring_top + RING),
@@ -574,7 +599,7 @@ for left, right in pair:
             strap("vss", device.pad("s"), tail_channel)
             continue
         if device.name == "M12":
-            strap("tail_enable", device.pad("g"), pair_channel)
+            riser("tail_enable", device.pad("g"), logic_channel)
             strap("vss", device.pad("s"), tail_channel)
             strap("tail_mid", device.pad("d"), tail_channel)
             continue
@@ -672,9 +697,6 @@ for net, x, channels in [
         ("amplify", 4.3, [switch_channel, top_channel]),
         ("amplify_b", -5.1, [switch_channel, logic_channel]),
         ("amplify_b", 5.1, [switch_channel, logic_channel]),
-        # tail_enable passes the twisted core tracks of the logic channel away from the centre
-        ("tail_enable", -6.0, [pair_channel, logic_channel]),
-        ("tail_enable", 6.0, [pair_channel, logic_channel]),
         # tail_gate rises near the right side of the ring, clear of every other channel
         ("tail_gate", half_width - 1.0, [tail_channel, top_channel]),
         # reset_b runs next to the core lines, since it holds still while the comparator regenerates
