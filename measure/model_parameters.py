@@ -329,30 +329,41 @@ def replace_source(text, name, line):
     return text
 
 
+# The law is taken around the threshold of the offset bench, whose inputs are driven, so the
+# decision runs drive theirs the same way. On floating plates the threshold moves by a few tens of
+# microvolts, which is as large as the smallest level.
+DRIVEN_INPUTS = """\
+Vstep_p inp_source vcm PWL({points_p})
+Vstep_n inn_source vcm PWL({points_n})
+Rinp inp_source inp 100
+Rinn inn_source inn 100
+XCinp inp 0 cap_cmim w=38.3u l=38.3u m=1
+XCinn inn 0 cap_cmim w=38.3u l=38.3u m=1
+"""
+
+
 def decision_deck(template, header, netlist, threshold, kit_cells):
     """benches/comparator_decision.sp with one sample and then inputs at threshold +-level, the sign
-    changing every cycle, set through the arrays on the floating top plates."""
+    changing every cycle, driven through 100 ohm in place of the floating top plates."""
     magnitudes = [1e-3] * SETTLE_CYCLES + [level for level in DECISION_LEVELS for _ in range(2)]
     values = [threshold + magnitude * (-1) ** cycle for cycle, magnitude in enumerate(magnitudes)]
-    found = re.search(r"(?m)^\.param attenuation=(\S+)$", template)
-    if not found:
-        raise MeasureError("comparator_decision.sp has no attenuation parameter")
-    attenuation = float(found[1])
 
     end = START + (SAMPLE_CYCLES - 0.5) * PERIOD
     sample = f"Vsample sample 0 PWL(0 {{vdd}} {end:.6g} {{vdd}} {end + EDGE:.6g} 0)"
-    points = ["0 0"]
-    previous = 0
-    for cycle, value in enumerate(values, SAMPLE_CYCLES):
+    points = {1: [f"0 {values[0] / 2:.6g}"], -1: [f"0 {-values[0] / 2:.6g}"]}
+    for cycle, value in enumerate(values[1:], SAMPLE_CYCLES + 1):
         change = START + (cycle - 0.5) * PERIOD + 1e-9
-        level = value / attenuation / 2
-        points += [f"{change:.6g} {previous:.6g}", f"{change + EDGE:.6g} {level:.6g}"]
-        previous = level
-    bottom = f"Vbottom_p bottom_p 0 PWL({' '.join(points)})"
+        for sign in (1, -1):
+            points[sign] += [f"{change:.6g} {sign * values[cycle - SAMPLE_CYCLES - 1] / 2:.6g}",
+                             f"{change + EDGE:.6g} {sign * value / 2:.6g}"]
+    inputs = DRIVEN_INPUTS.format(points_p=" ".join(points[1]), points_n=" ".join(points[-1]))
 
     text = with_cells(template, header, netlist).replace(f".include {netlist}\n", f".include {netlist}\n.include {kit_cells}\n", 1)
     text = replace_source(text, "Vsample", sample)
-    text = replace_source(text, "Vbottom_p", bottom)
+    plates = re.search(r"(?ms)^Strack_p .*?^Ebottom_n .*?\n", text)
+    if not plates:
+        raise MeasureError("comparator_decision.sp has no top-plate block from Strack_p to Ebottom_n")
+    text = text[:plates.start()] + inputs + text[plates.end():]
     stop = START + (SAMPLE_CYCLES + len(values)) * PERIOD
     vectors = " ".join(f"v({name})" for name in DECISION_COLUMNS)
     body = control([f"save {vectors}", f"tran 20p {stop:.6g}", f"wrdata decision_levels.txt {vectors}"])

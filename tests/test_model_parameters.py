@@ -237,28 +237,28 @@ def test_sampler_plan_phases_are_distinct():
 
 # decks and files
 
-def test_decision_deck_replaces_the_sample_and_the_steps():
+def test_decision_deck_drives_the_inputs_after_one_sample():
     with open(os.path.join(ROOT, "benches", "comparator_decision.sp")) as handle:
         template = handle.read()
     text = model_parameters.decision_deck(template, "/run/header.spice", "/run/cells.spice", -0.05e-3, "/run/kit.spice")
-    assert "{step}" not in text and "{-step}" not in text
+    assert "Strack_p" not in text and "Vbottom_p" not in text and "Carray_p" not in text
     assert "{start+13.5*period}" not in text
     assert not any(line.startswith("+ {") for line in text.splitlines())
-    assert text.count("Vbottom_p ") == 1 and text.count("Vsample ") == 1
+    assert text.count("Vsample ") == 1 and "Rinp inp_source inp 100" in text
     assert "set num_threads=1" in text
     assert text.splitlines()[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".include /run/kit.spice"]
-    levels = [float(value) for value in text.split("Vbottom_p bottom_p 0 PWL(")[1].split(")")[0].split()[1::2]]
-    attenuation = float(template.split(".param attenuation=")[1].split()[0])
-    assert 2 * levels[-1] * attenuation == pytest.approx(-0.05e-3 - 0.1e-3, rel=1e-4)
-    assert 2 * levels[-2] * attenuation == pytest.approx(-0.05e-3 + 0.1e-3, rel=1e-4)
+    levels = [float(value) for value in text.split("Vstep_p inp_source vcm PWL(")[1].split(")")[0].split()[1::2]]
+    assert 2 * levels[-1] == pytest.approx(-0.05e-3 - 0.1e-3, rel=1e-4)
+    assert 2 * levels[-2] == pytest.approx(-0.05e-3 + 0.1e-3, rel=1e-4)
+    negative = [float(value) for value in text.split("Vstep_n inn_source vcm PWL(")[1].split(")")[0].split()[1::2]]
+    assert negative == [-level for level in levels]
 
 
-def test_decision_deck_without_its_steps_fails():
-    with pytest.raises(MeasureError, match="attenuation"):
+def test_decision_deck_without_its_top_plates_fails():
+    with pytest.raises(MeasureError, match="Vsample"):
         model_parameters.decision_deck("title\n.control\n.endc\n.end\n", "h", "n", 0.0, "k")
-    with pytest.raises(MeasureError, match="Vbottom_p"):
-        model_parameters.decision_deck("title\n.param attenuation=0.9\nVsample s 0 0\n.control\n.endc\n.end\n",
-                                       "h", "n", 0.0, "k")
+    with pytest.raises(MeasureError, match="top-plate block"):
+        model_parameters.decision_deck("title\nVsample s 0 0\n.control\n.endc\n.end\n", "h", "n", 0.0, "k")
 
 
 def test_parameter_file_round_trip(tmp_path):
