@@ -21,11 +21,11 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
        never fires.
      - high
      - Measure from reset_b rising through vdd/2 to the SR latch output that falls, crossing
-       0.1 vdd. The input sign alternates every cycle so the latch flips, and the worse polarity
-       after ten cycles is printed.
+       0.1 vdd. The input sign changes in a set order, and the worst change of sign over the
+       second of two conversions is printed.
      - comparator_decision measures this way and gives a finite value at every corner, on
-       the extracted comparator 2.36 ns at tt, 2.95 ns at ss_cold and 2.31 ns at ff_hot (run
-       lead/signoff_1_sar_adc). tests/test_comparator_decision.py checks the measure on
+       the extracted comparator 2.68 ns at tt, 3.07 ns at ss_cold and 2.59 ns at ff_hot
+       (commit d2e07ed). tests/test_comparator_decision.py checks the measure on
        synthetic waveforms, one of which never falls and must fail.
    * - R2
      - At ff_hot the regenerated low level of the comparator sat only 0.06 to 0.12 V below the
@@ -130,7 +130,10 @@ covered yet, the row says so and the item stands in ``signoff/pending``.
        short_capacitor, the last running the model alone at tt), ending in SIGNOFF PASS. The
        model bench's transistor runs, 15 to 20 minutes a corner beside the three adc_codes
        runs, set the length, so the 30-minute aim is missed by about 12 minutes (V11). The
-       report gives no seconds for a single bench, so those were not read.
+       landing with the decision bench on floating top plates took 3072 s (commit a62750f):
+       comparator spec 212 s and faults 123 s, sar_adc spec 2177 s and faults 524 s, ending in
+       SIGNOFF OPEN with decision_time and half_tail pending, so the aim is missed by about 21
+       minutes. The report gives no seconds for a single bench, so those were not read.
    * - R11
      - A late comparator was said to leave the previous decision in the latch, but both outputs
        sit below the NAND threshold during amplification, so the latch reads q = qb = 1.
@@ -351,4 +354,8 @@ The block runs of the model bench and the model's first records showed three mor
      - low
      - The model bench's ramp takes 200 hits a code, and make model-long takes 512.
      - Scratch runs of the model with the parameters of lead/model_1 at tt, noise seeds 1 to 3.
-
+   * - D1
+     - Floating top plates and the logic's load on decision: 3.48 ns at ss_cold.
+     - high
+     - Twisted inputs, tail_enable off the pair channel, nand2_2 latch, 12 um M12.
+     - comparator_decision: 2.68, 3.07 and 2.59 ns (commit d2e07ed); ss_cold pending.

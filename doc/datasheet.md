@@ -55,36 +55,40 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -40 C, passives w
 (ff devices, 1.32 V, 105 C, passives bcs), each with vref = 1.0 V. "Model" means the real-number
 model of model/ with parameters from block runs at that corner and one mismatch draw of the unit
 capacitors. "Extracted" means the comparator simulated from its drawn layout with the other blocks
-as schematics. "Schematic" means every block from its schematic.
+as schematics. "Schematic" means every block from its schematic. "CI" is the clean-clone run of
+.ci/run on commit a62750f, whose `signoff run signoff/sar_adc.toml` ran every bench at the three
+corners. The decision time is taken with
+each comparator input floating on 2.2 pF and 108 fF, as a top plate is during a conversion, and
+with the logic's eight inputs on decision.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| DNL, worst code | at most 0.5 LSB | 0.35 | 0.37 | 0.35 | model, mismatch draw 1, 200 hits a code | lead/model_2, lead/model_2_ff_hot |
-| INL, worst code | at most 1 LSB | 0.25 | 0.27 | 0.26 | model | lead/model_2, lead/model_2_ff_hot |
-| SNDR, 2.489 MHz at -0.5 dBFS | at least 56 dB (stretch 59) | 60.0 | 59.5 | 59.9 | model, 4096 points | lead/model_2, lead/model_2_ff_hot |
-| SFDR, same sine | | 73.9 dB | 68.8 dB | 77.4 dB | model | lead/model_2, lead/model_2_ff_hot |
-| ENOB, same sine | | 9.67 | 9.60 | 9.66 | model | lead/model_2, lead/model_2_ff_hot |
-| Model against transistors, eight DC codes | at most 1 LSB | 0 | 0 | 0 | model and schematic | lead/model_2, lead/model_2_ff_hot |
-| Eight DC codes, worst error | at most 2 LSB (tt), 4 LSB | 0 | 0 | 0 | comparator extracted | lead/model_2, lead/model_2_ff_hot |
-| Power from vdd and vref, logic included | at most 200 uW at tt | 124.0 uW | 99.7 uW | 165.1 uW | comparator extracted | lead/model_2, lead/model_2_ff_hot |
-| Walden figure of merit, power over 2^ENOB fs | | 30.4 fJ | 25.8 fJ | 40.8 fJ | model ENOB, transistor power | lead/model_2, lead/model_2_ff_hot |
-| Comparator decision time, 1 mV | at most 3 ns | 2.36 ns | 2.95 ns | 2.31 ns | comparator extracted | lead/signoff_1_sar_adc |
-| Comparator offset sigma, 30 samples | at most 2 mV | 1.29 mV | 1.47 mV | 1.39 mV | extracted (tt), schematic (ss_cold, ff_hot) | lead/offset_tt, comparator/offset_corners |
-| Comparator noise, input-referred | at most 0.85 mV (stretch 0.4) | 0.28 mV | 0.25 mV | 0.32 mV | comparator extracted | lead/model_2, lead/model_2_ff_hot |
-| Amplifier-phase gain | at least 3 | 4.31 | 3.51 | 3.90 | comparator extracted | lead/signoff_1_sar_adc |
-| Sampler third harmonic, 2.49 MHz | | -76.6 dBc | -68.9 dBc | -84.4 dBc | schematic | lead/model_2, lead/model_2_ff_hot |
+| DNL, worst code | at most 0.5 LSB | 0.37 | 0.375 | 0.38 | model, mismatch draw 1, 200 hits a code | CI |
+| INL, worst code | at most 1 LSB | 0.275 | 0.265 | 0.27 | model | CI |
+| SNDR, 2.489 MHz at -0.5 dBFS | at least 56 dB (stretch 59) | 60.0 | 59.5 | 59.9 | model, 4096 points | CI |
+| SFDR, same sine | | 73.7 dB | 68.8 dB | 77.6 dB | model | CI |
+| ENOB, same sine | | 9.67 | 9.60 | 9.66 | model | CI |
+| Model against transistors, eight DC codes | at most 1 LSB | 0 | 0 | 0 | model and comparator extracted | CI |
+| Eight DC codes, worst error | at most 2 LSB (tt), 4 LSB | 0 | 0 | 0 | comparator extracted | CI |
+| Power from vdd and vref, logic included | at most 200 uW at tt | 125.7 uW | 100.3 uW | 167.4 uW | comparator extracted | CI |
+| Walden figure of merit, power over 2^ENOB fs | | 30.8 fJ | 25.9 fJ | 41.4 fJ | model ENOB, transistor power | CI |
+| Comparator decision time, 1 mV | at most 3 ns | 2.68 ns | 3.07 ns (missed) | 2.59 ns | comparator extracted | CI |
+| Comparator offset sigma, 30 samples | at most 2 mV | 1.48 mV | 1.47 mV | 1.39 mV | extracted (tt), schematic before the layout (ss_cold, ff_hot) | CI (tt), comparator/offset_corners |
+| Comparator noise, input-referred | at most 0.85 mV (stretch 0.4) | 0.28 mV | 0.25 mV | 0.32 mV | comparator extracted | CI |
+| Amplifier-phase gain | at least 3 | 4.60 | 3.75 | 3.98 | comparator extracted | CI |
+| Sampler third harmonic, 2.49 MHz | | -76.6 dBc | -68.9 dBc | -84.4 dBc | schematic | CI |
 
 The logic's rows are under Conversion logic below. Every other project row, with its run, is in the
 README. The model's mismatch draw is the first of the fixed seeds, and its noise draws use seed 1,
 so a record can be reproduced and named. `make model-long` adds a finer ramp, four draws and four
 input frequencies. At tt it gave a worst DNL of 0.36 LSB, a worst INL of 0.29 LSB and a worst
 SNDR of 59.5 dB over the four draws and the inputs at 0.12, 0.50, 1.25 and 2.49 MHz (draw 3 is the
-worst, run lead/model_long_2, 14 minutes on four threads).
+worst, run lead/model_long_2 on the comparator before this change, 14 minutes on four threads).
 
 ## Curves
 
 The plots are written by doc/plots.py (`make plots MODEL_RUN=FOLDER OFFSET_RUN=FOLDER`) from the
-model bench's run at tt (lead/model_2) and the offset samples at tt (lead/offset_tt). The layout picture is written by layout/picture.py.
+model bench's run at tt and the offset samples at tt, both of CI. The layout picture is written by layout/picture.py.
 
 DNL and INL of mismatch draw 1 at tt, from a ramp of 200 hits a code. The largest steps sit at the
 major transitions, where the drawn units of the MSB capacitors fall short of the rest.
@@ -95,8 +99,9 @@ Output spectrum at tt for a 2.489 MHz sine at -0.5 dBFS, 4096 points, no window.
 
 ![Output spectrum](figures/spectrum.png)
 
-Decision time of the extracted comparator against its input at tt, the three simulated levels on
-each side and the fitted law that the model uses. Above about 1 mV the comparator is faster than
+Decision time of the extracted comparator against its input at tt, with the inputs driven as the
+model's law is taken, the three simulated levels on each side and the fitted law that the model
+uses. Above about 1 mV the comparator is faster than
 the law, so the model is pessimistic there.
 
 ![Decision time against input](figures/decision_time.png)
@@ -112,17 +117,17 @@ The comparator core as drawn, with its common-centroid input pair, mirrored halv
 ## Power
 
 Power over the eight conversions of adc_codes at tt, from the transistor run of the model bench
-(lead/model_2, and lead/model_2_ff_hot for ff_hot). The logic is the largest part, because its 27 flip-flops and clock gate switch on
+in CI. The logic is the largest part, because its 27 flip-flops and clock gate switch on
 every falling edge.
 
 ![Power split at tt](figures/power_split.png)
 
 | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdd, analog blocks | 43.6 uW | 32.1 uW | 62.4 uW |
-| vdd, logic | 59.6 uW | 46.6 uW | 81.6 uW |
+| vdd, analog blocks | 45.3 uW | 32.7 uW | 64.7 uW |
+| vdd, logic | 59.6 uW | 46.6 uW | 81.5 uW |
 | vref | 20.9 uW | 21.0 uW | 21.2 uW |
-| Total | 124.0 uW | 99.7 uW | 165.1 uW |
+| Total | 125.7 uW | 100.3 uW | 167.4 uW |
 
 ## Using the model
 
@@ -165,9 +170,10 @@ These stand in signoff/pending and are not met or not shown yet.
 
 | Item | State |
 |---|---|
-| Decision time at the crossings of the ranges | 4.04 ns at ss, 1.08 V, 105 C and 3.27 ns at ff, 1.08 V, 105 C against 3 ns, on the extracted comparator |
+| Decision time at ss_cold | 3.07 ns against 3 ns on the extracted comparator, with the inputs floating on the arrays and the logic's load on decision |
+| Decision time at the crossings of the ranges | 3.89 ns at tt, 4.30 ns at ss and 3.55 ns at ff, each at 1.08 V and 105 C, and 3.000 ns at ss, 1.08 V, -40 C with the opposite passives, against 3 ns, on the extracted comparator |
 | Gate of the top-plate switches at ff, 1.32 V, -40 C | the kicked gate reaches 1.643 V against the 1.6 V rating, and the kit's safe-operating-area check prints 2974 lines there |
 | Drawn blocks | only the comparator core is drawn, so the decision time is held open until bias, phase_gen and sr_latch are drawn too |
 | Threshold step against slow-ramp offset | a 2 mV step of M1 moves the codes by 0.6 to 0.9 LSB against 1.11 LSB predicted, cause not found |
 
-The locked corners (tt, ss_cold and ff_hot) meet every row of the specification.
+The locked corners (tt, ss_cold and ff_hot) meet every row of the specification except the comparator's decision time at ss_cold.

@@ -36,22 +36,22 @@ The run folders are under /work/runs/comparator/ and were made by these commands
 
 Every row that these benches feed is met at the three corners (decision_time, amp_gain, noise_budget and the stretch row noise, amplify_pole, regeneration_pole, vtail_droop, latch_margin and offset_sigma). The decision time is 2.47 ns at ss_cold against 3 ns, inside the 2.6 ns we aim at before the layout adds its wiring. amp_gain is at least 3.74 (ff_hot) against 3. The fitted noise is at most 0.39 mV against 0.85 mV (aim 0.6), which also meets the 0.4 mV stretch row, though by only 14 uV at ff_hot. Every one of the 90 offset samples was measured. At tt the offset sigma of 1.56 mV is just inside the 1.6 mV aim, but a 30-sample sigma spreads by about 13%, so the estimate cannot tell the two apart.
 
-The drawn comparator, simulated from its extracted layout with the other blocks as schematics (run /work/runs/lead/signoff_1_sar_adc, `signoff run signoff/sar_adc.toml`), gives:
+The drawn comparator, simulated from its extracted layout with the other blocks as schematics, gives the figures below in the clean-clone CI run of commit a62750f (`signoff run signoff/sar_adc.toml`), whose comparator is that of commit d2e07ed. comparator_decision puts each input on the array's 2.2 pF and 108 fF of plate parasitic, floating as in a conversion, and loads decision with the logic's eight inputs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| decision_time_ns | 2.36 | 2.95 | 2.31 |
-| amp_gain | 4.31 | 3.51 | 3.90 |
+| decision_time_ns | 2.68 | 3.07 | 2.59 |
+| amp_gain | 4.60 | 3.75 | 3.98 |
 | vn_mv_rms (fitted to the phase) | 0.28 | 0.25 | 0.32 |
-| amp_pole_mhz | -634 | -596 | -689 |
-| latch_pole_mhz | 421 | 382 | 447 |
+| amp_pole_mhz | -632 | -595 | -692 |
+| latch_pole_mhz | 435 | 397 | 461 |
 | latch_margin_mv | 611 | 545 | 687 |
-| vtail_droop_pct | 0.42 | 0.21 | 0.74 |
-| load_current_ua | 15.7 | 2.45 | 34.7 |
-| comparator_power_uw | 35.3 | 26.0 | 55.7 |
-| offset sigma, 30 samples (mV) | 1.29 | | |
+| vtail_droop_pct | 0.47 | 0.24 | 0.81 |
+| load_current_ua | 7.7 | 0.93 | 20.6 |
+| comparator_power_uw | 44.5 | 26.9 | 72.9 |
+| offset sigma, 30 samples (mV) | 1.48 | | |
 
-The wiring costs 0.2 to 0.5 ns of decision time and leaves 0.05 ns of margin at ss_cold (the layout notes give the attempts). amp_gain at ss_cold falls from 6.2 to 3.5, because the extra capacitance on the core nodes slows their slew in the amplifier phase. offset_sensitivity on the extracted core predicts 1.37 mV (/work/runs/layout/v9_extracted_tt).
+decision_time misses 3 ns at ss_cold by 0.07 ns and stands in signoff/pending (see "Decision time over 3 ns with floating inputs" below). The slowest evaluation there is the first of a conversion, which follows the four cycles of sampling, so the cores and the tail node start from a higher reset level. M12 of 12 um costs power: with 8 um the same bench gave 35.7 uW at tt and 56.0 uW at ff_hot, so the 0.09 ns it saves at ss_cold take about 9 uW at tt and 17 uW at ff_hot. Each layout draws its mismatch samples anew, since the draws follow the extracted devices, so the 30-sample offset sigma moves by its own spread between layouts. The layout before this change gave 1.29 mV and a scratch layout on the way 1.72 mV, all with a pair of the same area.
 
 offset_sensitivity agrees with the mismatch run at tt (1.54 against 1.56 mV). It puts 1.23 mV on the input pair, 0.61 mV on the loads (m7_vth_sensitivity -0.28) and 0.69 mV on the switches together, of which 0.52 mV is the PMOS halves of the diode switches (M3b/M4b) and 0.41 mV their NMOS halves. The pair and the loads sit on their budgets of 1.2 and 0.6 mV. The switches take more than their 0.3 mV, and they are the first place to look if the offset needs more margin.
 
@@ -261,3 +261,40 @@ Fix: none. The sink fix brought comparator_power_uw at tt from 34.3 uW (final_bl
 A quarter less tail saves 9% of the power and costs 0.08 ns at ss_cold, where the margin is kept for the layout's wiring. The single-unit sinks move the trip far above the common mode. We take it that the winning side must then rise further before its output turns and the tail stays on longer, and every corner misses 3 ns. Even the planted fault, with a quarter of the tail, draws 25.6 uW at tt (fault_half_tail). The tail is sized for ss_cold, where the comparator draws 21.4 uW, and we leave it 6.9 uW over its share at tt. The converter's own row allows 200 uW at tt.
 
 Run: comparator_decision, final_sinkfix, power_try1 and power_try2 (each has a how.txt with its schematic change). The breakdown comes from a scratch copy of the final_sinkfix tt deck with the standard cells on their own supply (power_breakdown_tt).
+
+## Decision time over 3 ns with floating inputs
+
+Cause: comparator_decision drove each input through 100 ohm and loaded each latch output with one inv_1. In the converter the inputs float on the top plates and decision drives eight logic inputs. tail_enable coupled 0.985 fF into inp and 0.002 fF into inn, because inp's track lay two pitches from it, and the rising edge stayed on the floating plate as about half a millivolt towards a 1 decision. At ff_hot both sense nodes then tripped, the winning output dipped to 0.19 V, and the latch waited for it to recover. The falling decision also passes both latch gates, and the second drives the logic's load. The bench as it is now gave 2.99, 3.48 and 2.98 ns at tt, ss_cold and ff_hot on the cell of commit 5e850e4.
+
+Fix: inp and inn are twisted in the pair channel, stretched to one length and placed between the core tracks, so each sees core_n along one half and core_p along the other, and tail_enable rises from M12 on lines of its own outside the channel. The extracted coupling from tail_enable is now 0.027 fF into inp and 0.002 fF into inn. The SR latch gates are nand2_2, and M12 is 12 um. This brought tt to 2.68 ns and ff_hot to 2.59 ns, but ss_cold still misses 3 ns by 0.07 ns, and the row stays pending with that figure.
+
+Every change that brought the outputs down earlier (a faster or larger tail, a stronger sense, a longer amplifier phase) also let both sense nodes rise past the NAND threshold while the cores sat at their common-mode low, so both outputs fell and the latch waited for the winning one to recover. A lower trip point kept the winning output high but waited longer for the losing core, which at ss_cold falls on about half the tail current of a pair with 0.4 V of gate drive. A hold on the winning output (an NMOS on each sense node, driven by the inverted other output) removed that wait and let a tail of 48 fingers pay off, with 2.86 ns at ss_cold, 1.94 ns at tt and 1.70 ns at ff_hot. It was not kept, because it made each decision depend on the previous one. With the hold at 0.5 um, a ramp that started from a 1 decision at ff_hot stayed at 1 down to 0.008 mV, while from a 0 decision it turned at 0.30 mV, and at 0.3 um it also stayed at 1 down to 0.008 mV. The hold turns a dip of both outputs into a race between them, and the SR latch loads the two outputs differently according to the decision it holds. At 0.15 um the memory was gone, but so was the gain (3.24 ns at ss_cold). Meeting 3 ns at ss_cold needs a sense that ignores the cores' common mode without slowing the losing side or racing the outputs, which this work did not find.
+
+Each row below is comparator_decision at ss_cold on a scratch copy of the cell. The rows marked kept are the steps taken, in order, from commit 5e850e4. The others start from step A (SR latch of nand2_2, M12 of 8 um) or step B (this design) and change one thing. The latch column is the row's decision time and the output column is the losing comparator output crossing 0.1 vdd, the worst of each. On the schematic, A gives 2.60 ns and B 2.59 ns, and the schematic rows compare with those.
+
+| From | Change | Latch (ns) | Output (ns) |
+|---|---|---|---|
+| kept | inputs twisted, inn's tracks shorter than inp's | 3.29 | 3.02 |
+| kept | inputs twisted at one length, tail_enable off the channel | 3.24 | 2.97 |
+| kept | SR latch of nand2_2 (A) | 3.16 | 3.02 |
+| kept | M12 of 12 um (B, this design) | 3.07 | 2.93 |
+| A | M12 of 16 um | 3.10 | 2.96 |
+| A | M12 of 4 um | 3.57 | 3.42 |
+| A | M13 to M16 twice as wide, schematic | 2.80 | 2.18 |
+| A | nor2b_2 for the tail enable, schematic | 2.85 | 2.23 |
+| A | M12 gated by reset_b directly, no tail cut | 3.46 | 1.82 |
+| A | sink of each sense node mirrored from the other core, schematic | 2.93 | 2.71 |
+| B | M11 of 48 fingers | 3.38 | 2.59 |
+| B | M11 of 48 fingers, M14 and M16 of 2.4 um | 3.05 | 2.92 |
+| B | M14 and M16 of three tail units | 3.62 | 3.47 |
+| B | amplifier phase of three dlygate4sd3_1 | 4.34 | 2.27 |
+| B | amplifier phase of dlygate4sd3_1 and dlygate4sd2_1 | 3.15 | 3.00 |
+| B | input pair of 40u/0.5u | 3.03 | 2.89 |
+| B | output hold of 0.5 um, schematic | 2.64 | 2.50 |
+| B | output hold of 0.5 um and M11 of 48 fingers, schematic | 2.37 | 2.24 |
+| B | output hold of 0.5 um and M11 of 56 fingers, schematic | 2.73 | 2.52 |
+| B | output hold of 0.5 um and M11 of 48 fingers | 2.86 | 2.75 |
+| B | output hold of 0.3 um and M11 of 48 fingers | 2.84 | 2.72 |
+| B | output hold of 0.15 um and M11 of 48 fingers | 3.24 | 2.70 |
+
+Run: `signoff sim signoff/comparator.toml comparator_decision --corner ss_cold` on each copy (with --schematic where the row says so), and at tt and ff_hot for the kept steps and the hold of 0.5 um. The memory was read from a copy of the close ramp of model_parameters' offset run at ff_hot, preceded by one evaluation at +1 mV or -1 mV. The crossings, with this bench, are in signoff/pending and in the design notes of sar_adc.

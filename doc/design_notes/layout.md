@@ -4,7 +4,7 @@ The comparator is drawn by `layout/comparator.py`, a KLayout script that places 
 
 ![comparator layout](../comparator_layout.png)
 
-The picture is of the layout checked in /work/runs/layout/signoff_3.
+The picture is of the layout of commit d2e07ed.
 
 ## Floorplan
 
@@ -22,13 +22,13 @@ The cell is built in rows from the bottom up, with a channel of horizontal Metal
 | Channel | Tracks, top down |
 |---|---|
 | tail | vss, tail, tail_mid, tail_gate |
-| pair | tail_enable, inp, core_n, core_p, inn, with empty tracks between them |
+| pair | core_n, inp and inn twisted, core_p, with empty tracks between them |
 | switch | reset_b, core_n and core_p, load_gate_n and load_gate_p, amplify, amplify_b, with empty tracks between them |
 | logic | outn and outp twisted, reset_b, amplify_b, tail_enable, core_n and core_p twisted |
 | output | sense_n and sense_p |
 | top, under the ring | tail_gate, sink_n_on and sink_p_on, amplify |
 
-Where two nets are named with "and" in one channel, they share a track as mirror images (core_n on the left, core_p on the right), except where the table says twisted. A twisted pair uses two tracks and swaps them at the centre, so each net runs once on the upper and once on the lower track. tail_gate rises on Metal4 near the right side of the ring, clear of every other channel.
+Where two nets are named with "and" in one channel, they share a track as mirror images (core_n on the left, core_p on the right), except where the table says twisted. A twisted pair uses two tracks and swaps them at the centre, so each net runs once on the upper and once on the lower track. tail_gate rises on Metal4 near the right side of the ring, clear of every other channel, and tail_enable rises on Metal4 straight from the gates of the two M12 halves to the logic channel.
 
 A substrate ring of 0.8 um p+ runs round the cell, and every N+ area lies within 20 um of it (the standard cells carry their own taps).
 
@@ -38,6 +38,8 @@ The left half holds the core_n side and the right half the core_p side, and ever
 
 Every line that switches during an evaluation (amplify, amplify_b, reset_b and tail_enable) rises on a mirrored pair of Metal4 lines. From the centre out, the vertical lines are the core nodes, reset_b, amplify, amplify_b and tail_enable, so the lines next to the core nodes are those of reset_b, which holds still while the comparator regenerates. The comparator decides on a 1 mV input, and a coupling that differs by 0.1 fF between core_n and core_p turns a 1.2 V edge into a kick of about a millivolt, as large as the input. A single vertical line, or a device next to one core node only, therefore shows up as a difference between the two input signs in comparator_decision. This is why M12 sits beyond the dummies, where its gate line no longer runs beside the drains of the inner M2 halves alone.
 
+The inputs float on the arrays' top plates in the converter, so a coupling that differs between inp and inn stays on the plates as an input step until the next sample. They are twisted in the pair channel and both drawn to the length of the longer one, and they lie between the two core tracks, so each input sees core_n along one half of its length and core_p along the other. tail_enable has no track in the pair channel, since it swings rail to rail as the evaluation starts. Magic gives 0.027 fF from tail_enable into inp and 0.002 fF into inn, against 0.985 and 0.002 fF when tail_enable ran two tracks from inp.
+
 We keep core_n away from core_p and from the load gates with empty tracks, since during regeneration those nodes swing against each other and any coupling between them counts twice. For the same reason the two output tracks are twisted and kept apart.
 
 The sense nodes are the most sensitive nodes of the cell. In a scratch study at ss_cold, halving the wiring capacitance of sense_n and sense_p took 0.15 ns off the decision time, while removing all wiring from core_n and core_p took 0.3 ns. The output NMOS therefore sit right above their pull-up, the NAND gates are mirrored so that their A pins face the output stage, and the sense nodes have a channel of their own.
@@ -46,19 +48,21 @@ The sense nodes are the most sensitive nodes of the cell. In a scratch study at 
 
 | Check | How | Result | Run |
 |---|---|---|---|
-| DRC | kit's KLayout deck in `signoff run signoff/comparator.toml` | no violation | /work/runs/layout/signoff_3 |
-| LVS | Magic and netgen against `build/xschem/comparator.spice` | 60 devices and 10 ports match | /work/runs/layout/signoff_3 |
-| Extraction | Magic, capacitance only | 152.1 fF of wiring, 1.8 fF on each sense node, 17.8 fF on each core node, 8.9 fF on each load gate | /work/runs/layout/signoff_3 |
-| LU.b and wide-metal spacing | `layout/check_rules.py` as the bench layout_rules | 0 and 0 | /work/runs/layout/signoff_3 |
-| decision time, extracted | comparator_decision, at most 3 ns | 2.36 ns (tt), 2.95 ns (ss_cold), 2.31 ns (ff_hot) | /work/runs/layout/signoff_3 |
-| open_ring fault | `tests/faults/open_ring.patch` | caught by latch_up_distance, 2 N+ areas of M3 and M5 beyond 20 um | /work/runs/layout/signoff_3 |
-| half_tail fault | `tests/faults/half_tail.patch`, schematic and layout script | caught by decision_time, 4.69 to 6.79 ns | /work/runs/layout/signoff_3 |
+| DRC | kit's KLayout deck in `signoff run signoff/comparator.toml` | no violation | commit d2e07ed |
+| LVS | Magic and netgen against `build/xschem/comparator.spice` | 60 devices and 10 ports match | commit d2e07ed |
+| Extraction | Magic, capacitance only | 151.4 fF of wiring, 1.8 fF on each sense node, 17.5 fF on each core node, 8.9 fF on each load gate | commit d2e07ed |
+| LU.b and wide-metal spacing | `layout/check_rules.py` as the bench layout_rules | 0 and 0 | commit d2e07ed |
+| decision time, extracted | comparator_decision, at most 3 ns | 2.68 ns (tt), 3.07 ns (ss_cold, missed), 2.59 ns (ff_hot) | commit d2e07ed |
+| open_ring fault | `tests/faults/open_ring.patch` | caught by latch_up_distance, 2 N+ areas of M3 and M5 beyond 20 um | commit d2e07ed |
+| half_tail fault | `tests/faults/half_tail.patch`, schematic and layout script | not judged, since decision_time misses at ss_cold without it (pending) | commit d2e07ed |
 
-The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet. signoff therefore reports the row decision_time as met on the schematic, and it stands in `signoff/pending`. Its worse sign is negative at every corner (2.32 and 2.36 ns at tt, 2.94 and 2.95 ns at ss_cold, 2.27 and 2.31 ns at ff_hot, /work/runs/layout/attempt_switch_lines_apart and attempt_switch_lines_apart_tt_ff_hot). In the scratch study, averaging every extracted coupling with its mirror image brought the two signs within 0.015 ns, so most of the split comes from the coupling of amplify, reset_b and tail_enable into the two core nodes, which Magic gives 0.04 to 0.06 fF apart. The margin at ss_cold is thin (0.05 ns), so any change to the core, load gate, sense or output wiring needs comparator_decision at ss_cold again. On the final layout, removing all wiring capacitance of the outputs, the load gates or the sense nodes would each take 0.13 to 0.14 ns off ss_cold, and that of the core nodes almost nothing (k_f runs in /work/runs/layout/sensitivity), so those three are where more margin would come from.
+The decision time is measured on the extracted comparator, with bias, phase_gen and sr_latch around it as schematics, since they are not drawn yet, and it misses 3 ns at ss_cold (comparator design notes). The item decision_time and its schematic item both stand in `signoff/pending`. On the layout before the pair channel was changed, removing all wiring capacitance of the outputs, the load gates or the sense nodes would each take 0.13 to 0.14 ns off ss_cold with the old bench, and that of the core nodes almost nothing, so those three are where more margin would come from.
+
+The checks in the table are those of `signoff run signoff/comparator.toml` on commit d2e07ed.
 
 `layout/check_rules.py` measures two rules on the GDS that the kit's deck leaves out here. For LU.b it grows every contacted p+ tie outside the n-well by 20 um and counts the N+ pieces (outside the n-well) that stay uncovered. For the wide-metal spacing it takes the parts of each metal wider than the rule's width and counts the pairs of edges closer than the rule's space over a parallel run longer than its run. Both figures must be 0. `tests/test_layout_rules.py` draws small layouts at run time that break each rule, and one that keeps them all.
 
-The planted fault `tests/faults/open_ring.patch` leaves out the left side of the substrate ring. Parts of M3 and M5 then lie more than 20 um from any tie, and the row latch_up_distance fails. `tests/faults/half_tail.patch` draws M11 with 10 fingers instead of 40 in the schematic and in the layout script alike, and its build remakes both (`make netlists layout`), so the decision time fails on the extracted cell at every corner.
+The planted fault `tests/faults/open_ring.patch` leaves out the left side of the substrate ring. Parts of M3 and M5 then lie more than 20 um from any tie, and the row latch_up_distance fails. `tests/faults/half_tail.patch` draws M11 with 10 fingers instead of 40 in the schematic and in the layout script alike, and its build remakes both (`make netlists layout`), so the decision time fails on the extracted cell at every corner. While decision_time misses at ss_cold without the fault, signoff cannot judge the fault, and it stands in `signoff/pending`.
 
 The benches find the comparator's devices by their nets (`measure/comparator_devices.py`). Every role was found in the extracted netlists of signoff_2 and signoff_3 with the schematic's gate area, for example M1 as 12 fingers of 20.16 um2 in all and M7 as 2 fingers of 2.1 um2. The layout labels core_p, core_n, load_gate_p, load_gate_n, tail, sense_p, sense_n, sink_p and sink_n, so the extracted netlist keeps those names. With the layout key added in a scratch configuration outside signoff/ (kept as layout_key.toml in the run folder, which includes `signoff/sar_adc.toml`), comparator_decision and offset_sensitivity ran at tt on the extracted comparator of signoff_2 without an ngspice error. offset_sensitivity stepped all 12 fingers of M1 together and gave a nominal offset of -0.08 mV and a predicted sigma of 1.37 mV (M1/M2 1.24 mV, M7/M8 0.51 mV), and comparator_decision read the load currents of both M7 fingers (17.5 uA), in /work/runs/layout/v9_extracted_tt. make threshold-step was not run, since it simulates adc_codes.
 

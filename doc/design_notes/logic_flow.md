@@ -18,7 +18,7 @@ flow/sar_logic.sdc is read by the flow and again by the timing script. Port dela
 
 | Port | Delay against the rising edge of clk | Load or driver | Reason |
 |---|---|---|---|
-| decision | input, max 3.5 ns, min 0.3 ns | nand2_1 | 0.3 ns from clk to the comparator's start, at most 3 ns of decision and the SR latch; it is captured at the falling edge, 3.6 ns later |
+| decision | input, max 4.7 ns, min 0.3 ns | nand2_2 | 0.3 ns from clk to the comparator's start and 4.3 ns of decision with the SR latch, which comparator_decision gives at ss, 1.08 V, 105 C (the slow Liberty's supply); it is captured at the falling edge, 2.4 ns later |
 | rst_n | input, max 5.0 ns, min 0 | buf_2 | asynchronous, but assumed released within 5 ns after a rising edge, so recovery and removal are timed against the falling edges around it |
 | sample, trial, trial_b | output, max 5.8 ns, min -3.5 ns | 40 fF (sample), 25 fF | 5.6 ns of DAC settling and 0.2 ns of driver gates before the comparator fires, so they must arrive within 1.3 ns of the falling edge, and hold until the comparator has decided |
 | data, valid | output, max 2.0 ns, min -0.5 ns | 20 fF | the microcontroller reads them at the rising edge after they change |

@@ -13,7 +13,7 @@ Each run has its own folder, with at most three ngspice processes at a time, one
 | Folder | Circuit and stimulus | Parameters |
 |---|---|---|
 | offset, offset/close | benches/comparator_offset.sp through offset_sensitivity's deck, coarse, fine and close ramps | comparator_threshold_v |
-| decision | benches/comparator_decision.sp with the inputs at the threshold plus and minus 1, 0.3 and 0.1 mV, the sign changing every cycle | decision_t1mv_s, decision_tau_s, reset_delay_s, release_delay_s |
+| decision | benches/comparator_decision.sp after one sample, with its floating top plates replaced by inputs driven through 100 ohm at the threshold plus and minus 1, 0.3 and 0.1 mV, the sign changing every cycle | decision_t1mv_s, decision_tau_s, reset_delay_s, release_delay_s |
 | noise | benches/comparator_noise.sp, measured as measure/comparator_noise.py does | comparator_noise_v |
 | capacitance | one cap_cmim of each geometry in the array, its admittance at 1 MHz | unit_cap_f, cap_* |
 | settle | both bootstraps and cdacs, bias, phase_gen, comparator and sr_latch wired as in the converter, the clock held low so the comparator stays in reset. A DC input of -0.5 V is sampled, then each trial bit is set alone for 5 ns and cleared. | settle_*, top_parasitic_f, sequence_s |
@@ -38,7 +38,13 @@ For the sampler, each sample tracks for four clock cycles after the drivers held
 Schematic of every block but the comparator, which is extracted. Run folders are under /work/runs/params/.
 
 These are the values of the first script, with the first cdac and the static sampler fit. The
-model bench prints the current ones (lead/model_2, lead/model_2_ff_hot).
+model bench prints the current ones (the clean-clone CI run of commit a62750f gave decision_t1mv
+2.58, 2.90 and 2.51 ns and decision_tau 0.51, 0.46 and 0.48 ns at tt, ss_cold and ff_hot).
+
+The decision runs drive their inputs, because the law is taken around the threshold of the
+offset bench, whose inputs are driven too. With the top plates floating, the runs at ss_cold and
+ff_hot read decisions of the wrong sign at 0.05 to 0.07 mV from that threshold (commit d2e07ed),
+since the floating threshold sits a few tens of microvolts away.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|

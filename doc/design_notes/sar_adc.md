@@ -85,23 +85,22 @@ moved by +0.25 LSB (/work/runs/lead/probe_N_ci).
 
 ## Crossings of the ranges
 
-`make crossings` runs the shortest bench of each block at five corners outside the locked set:
-ss at 1.08 V and 105 C (ss_hot_low), ff at 1.08 V and 105 C (ff_hot_low), ff at 1.32 V and -40 C
+`make crossings` runs the shortest bench of each block at six corners outside the locked set:
+tt at 1.08 V and 105 C (tt_hot_low), ss at 1.08 V and 105 C (ss_hot_low), ff at 1.08 V and 105 C (ff_hot_low), ff at 1.32 V and -40 C
 (ff_cold_high), and the slow and fast corners with the opposite passives (ss_cold_bcs, ff_hot_wcs).
 The corners live in corners/crossings.toml, which includes signoff/sar_adc.toml, so CI does not
-run them. The schematic, with the comparator's estimated wire loads, gives:
+run them. The other blocks are simulated from their schematics, and the comparator as marked:
 
 | Row | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| decision_time (ns, at most 3) | 4.26 | 2.95 | 1.61 | 2.56 | 1.93 |
-| decision_time, extracted comparator (ns) | 4.04 | 3.27 | 1.82 | 2.79 | 2.16 |
-| latch_margin (mV) | 550 | 565 | 681 | 547 | 689 |
-| vtail_droop (%) | 0.35 | 0.65 | 0.42 | 0.26 | 0.53 |
+| decision_time, extracted comparator (ns, at most 3) | 4.30 | 3.55 | 1.80 | 3.00 | 2.58 |
+| latch_margin (mV), extracted comparator | 548 | 563 | 679 | 545 | 687 |
+| vtail_droop (%), extracted comparator | 0.46 | 0.81 | 0.51 | 0.29 | 0.66 |
 | vtail_v (V) | 0.411 | 0.334 | 0.387 | 0.481 | 0.318 |
 | vcm_level (V) | 0.5001 | 0.5000 | 0.5000 | 0.5000 | 0.5003 |
 | reset_while_sampling (mV) | 0.18 | 0.26 | 0.35 | 0.16 | 0.33 |
-| latch_delay (ns) | 0.209 | 0.150 | 0.103 | 0.204 | 0.114 |
-| latch_hold (mV) | 0.14 | 0.10 | 0.05 | 0.09 | 0.08 |
+| latch_delay (ns) | 0.169 | 0.124 | 0.086 | 0.168 | 0.094 |
+| latch_hold (mV) | 0.11 | 0.08 | 0.04 | 0.07 | 0.06 |
 | tracking_error (LSB) | 0.0016 | 0.0054 | 0.0060 | 0.031 | 0.0022 |
 | end_of_sampling (ns) | 1.47 | 1.01 | 0.64 | 1.35 | 0.75 |
 | sampling_order (ns) | 0.164 | 0.101 | 0.068 | 0.132 | 0.075 |
@@ -111,11 +110,14 @@ run them. The schematic, with the comparator's estimated wire loads, gives:
 | bootstrap_soa (lines) | 0 | 0 | 2 | 0 | 0 |
 | well_forward_bias (mV) | 223 | 255 | 259 | 215 | 251 |
 
-Run: /work/runs/lead/crossings, the same runs as `make crossings` three at a time. Every bench
-took under 5 minutes (cdac_tracking 207 to 292 s, the others under 72 s). Once the comparator was
-drawn, comparator_decision ran again at the five crossings on its extracted netlist
-(/work/runs/lead/crossings_extracted). decision_time misses at ss_hot_low and, extracted, at
-ff_hot_low, and bootstrap_soa at ff_cold_high. All three stay listed in signoff/pending.
+Run: the same runs as `make crossings` three at a time, before the sampling switches of M1 and
+before tt_hot_low was added. Every bench took under 5 minutes (cdac_tracking 207 to 292 s, the
+others under 72 s). The rows of comparator_decision (decision_time, latch_margin, vtail_droop) and
+of sr_latch_function (latch_delay, latch_hold) were run again on commit d2e07ed, with the extracted
+comparator on floating top plates and the nand2_2 latch, by `signoff sim corners/crossings.toml
+BENCH --corner ...` at each crossing. comparator_decision also gives 3.89 ns at tt_hot_low.
+decision_time misses at the three hot low-supply crossings and, by 0.2 ps, at ss_cold_bcs, and
+bootstrap_soa at ff_cold_high. All stay listed in signoff/pending.
 
 ### Decision time at ss_hot_low and ff_hot_low
 
