@@ -270,10 +270,11 @@ class Channel:
     def draw_twist(self, nets):
         # each side ends at its own last landing, or at the farthest of its matched group, since the
         # two nets of a pair see the same neighbours only where their ends mirror
-        ends = {}
+        sides, ends = {}, {}
         for net in nets:
             lefts = [x for x in self.landings[net] if x < 0]
             rights = [x for x in self.landings[net] if x >= 0]
+            sides[net] = lefts, rights
             ends[net] = (min(lefts) - PAD / 2, max(rights) + PAD / 2)
         for group in self.matched:
             if all(net in ends for net in group):
@@ -283,8 +284,7 @@ class Channel:
         for net in nets:
             left_slot, right_slot = self.slot(net, -1), self.slot(net, 1)
             y_left, y_right = self.level(left_slot), self.level(right_slot)
-            lefts = [x for x in self.landings[net] if x < 0]
-            rights = [x for x in self.landings[net] if x >= 0]
+            lefts, rights = sides[net]
             left_end, right_end = ends[net]
             if left_slot < right_slot:
                 reach = -CROSS

@@ -351,11 +351,10 @@ def decision_deck(template, header, netlist, threshold, kit_cells):
     end = START + (SAMPLE_CYCLES - 0.5) * PERIOD
     sample = f"Vsample sample 0 PWL(0 {{vdd}} {end:.6g} {{vdd}} {end + EDGE:.6g} 0)"
     points = {1: [f"0 {values[0] / 2:.6g}"], -1: [f"0 {-values[0] / 2:.6g}"]}
-    for cycle, value in enumerate(values[1:], SAMPLE_CYCLES + 1):
+    for cycle, (previous, value) in enumerate(zip(values, values[1:]), SAMPLE_CYCLES + 1):
         change = START + (cycle - 0.5) * PERIOD + 1e-9
         for sign in (1, -1):
-            points[sign] += [f"{change:.6g} {sign * values[cycle - SAMPLE_CYCLES - 1] / 2:.6g}",
-                             f"{change + EDGE:.6g} {sign * value / 2:.6g}"]
+            points[sign] += [f"{change:.6g} {sign * previous / 2:.6g}", f"{change + EDGE:.6g} {sign * value / 2:.6g}"]
     inputs = DRIVEN_INPUTS.format(points_p=" ".join(points[1]), points_n=" ".join(points[-1]))
 
     text = with_cells(template, header, netlist).replace(f".include {netlist}\n", f".include {netlist}\n.include {kit_cells}\n", 1)

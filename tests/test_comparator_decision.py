@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 from measure import comparator_decision
+from synth.netlist_to_spice import read_cell_ports
 
 VDD = 1.2
 PERIOD = 14.2857e-9
@@ -177,9 +178,7 @@ def readers(text, ports, net):
 
 
 def test_the_bench_loads_decision_as_the_logic_does():
-    with open(KIT_CELLS) as handle:
-        ports = {fields[1]: fields[2:] for fields in (line.split() for line in handle)
-                 if len(fields) > 1 and fields[0].lower() == ".subckt"}
+    ports = read_cell_ports(KIT_CELLS)
     with open(os.path.join(ROOT, "build", "logic", "sar_logic.spice")) as handle:
         logic = readers(handle.read(), ports, "decision")
     with open(os.path.join(ROOT, "benches", "comparator_decision.sp")) as handle:
