@@ -359,3 +359,9 @@ The block runs of the model bench and the model's first records showed three mor
      - high
      - Twisted inputs, tail_enable off the pair channel, nand2_2 latch, 12 um M12.
      - comparator_decision: 2.68, 3.07 and 2.59 ns (commit d2e07ed); ss_cold pending.
+   * - D2
+     - Codes converted before vcm settles after power-up are marked valid; no vref source
+       limit was given.
+     - medium
+     - Datasheet: rst_n low 30 us after power-up, vref behind at most 5 ohm.
+     - Kit-model arithmetic: vcm time constant 6.7 us at ss_cold.

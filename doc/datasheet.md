@@ -32,6 +32,11 @@ standard cells.
 | Full scale, differential | | 2 vref peak to peak | | V |
 | Input common mode | | vref / 2 | | V |
 | Source resistance, each input | | 100 | | ohm |
+| Reference source resistance, vref | | | 5 | ohm |
+
+Every figure here was made with vref behind 5 ohm. Each bit trial draws its charge from the
+12 pF that decouple vref inside the IP, and a larger source slows the recovery of vref within each
+bit cycle.
 
 The ideal transfer is code = floor((vinp - vinn) / LSB) + 512, clipped to 0 and 1023, with
 LSB = 2 vref / 1024 (1.953 mV at vref = 1.0 V). Inputs beyond full scale give 0 or 1023.
@@ -46,8 +51,16 @@ cycles 3 to 12, and each decision is stored at the falling edge that follows, ha
 (7.14 ns) later. The other half cycle lets the arrays settle on the next trial level.
 
 Reset holds the sampling switches open, the top plates at vcm and every output low. The first
-falling edge after reset starts a full tracking phase, and the first valid comes 14 cycles later,
-so every code marked valid belongs to a complete conversion.
+falling edge after reset starts a full tracking phase, and the first valid comes 14 cycles later, so
+every code marked valid belongs to a complete conversion. After power-up a code is right only once
+vcm, the level at which the top plates are sampled, has come up, and codes converted before then are
+wrong but still marked valid. vcm comes from a divider of two rhigh resistors on vref, and while
+rst_n is low it carries its own 10 pF and the top plates of both arrays. Worked out from the kit's
+rhigh and cap_cmim models, that is 285 kOhm on 14.6 pF at tt, a time constant of 4.2 us, and
+415 kOhm on 16.0 pF at ss_cold, 6.7 us, the slowest in the operating range, since rhigh runs highest
+at its worst-case sheet resistance and -40 C. Hold rst_n low for at least 30 us after vdd and vref
+reach their levels, or discard the codes of that time. vcm is then within about 6 mV of vref / 2,
+inside the 10 mV that the project row first_vcm allows at the first evaluation after reset.
 
 ## Results
 

@@ -45,7 +45,7 @@ Even with the downs after the ups, the 6 um up driver could not hold the P MSB p
 
 ## Top plates floating in reset
 
-In reset sample is low, so the top plates were connected to nothing and drifted (0.33, 0.08 and 0.89 V at tt, ss_cold and ff_hot in adc_codes). The first sample then shared their charge with vcm, which recovers through its 230 kOhm divider with a time constant near 2.3 us. Mhold_n and Mhold_p (1 um each) now hold the top plates at vcm while rst_n is low. The bench frontend_reset releases reset, tracks for four cycles and reads vcm at the first evaluation against its operating point. The row first_vcm allows 10 mV. In a scratch copy without Mhold_n and Mhold_p, frontend_reset found no operating point at tt and gave vcm_error_mv = 122 at ss_cold and 13.7 at ff_hot (/work/runs/frontend/scratch_nohold_reset).
+In reset sample is low, so the top plates were connected to nothing and drifted (0.33, 0.08 and 0.89 V at tt, ss_cold and ff_hot in adc_codes). The first sample then shared their charge with vcm, which recovers through its divider (285 kOhm on the 10 pF of Ccm at tt, from the kit's models) with a time constant near 2.9 us. Mhold_n and Mhold_p (1 um each) now hold the top plates at vcm while rst_n is low. The bench frontend_reset releases reset, tracks for four cycles and reads vcm at the first evaluation against its operating point. The row first_vcm allows 10 mV. In a scratch copy without Mhold_n and Mhold_p, frontend_reset found no operating point at tt and gave vcm_error_mv = 122 at ss_cold and 13.7 at ff_hot (/work/runs/frontend/scratch_nohold_reset).
 
 ## Bit input pushed above vdd
 
