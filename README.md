@@ -123,9 +123,9 @@ Runs outside CI, each recorded in the design notes or the design review:
 | `make model-long` at tt, 512 hits a code, four mismatch draws, inputs at 0.12 to 2.49 MHz | worst DNL 0.36 LSB, INL 0.29 LSB, SNDR 59.5 dB, all from draw 3 (lead/model_long_2, on the comparator before this change) |
 
 The comparator draws 44.5 uW at tt (comparator_decision, extracted, firing every cycle), above the
-25 uW that the plan gave it, and the logic 60 uW. One adc_codes run takes 15 to 20 minutes on one thread, and the
-model bench at one corner about as long, because it runs adc_codes again beside its block runs and
-records.
+25 uW that the plan gave it, and the logic 60 uW. One adc_codes run takes 15 to 20 minutes on one
+thread, and the model bench at one corner about as long, because it runs adc_codes again beside its
+block runs and records.
 
 ## Using the IP
 

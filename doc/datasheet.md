@@ -64,15 +64,14 @@ inside the 10 mV that the project row first_vcm allows at the first evaluation a
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -40 C, passives wcs) and ff_hot
-(ff devices, 1.32 V, 105 C, passives bcs), each with vref = 1.0 V. "Model" means the real-number
-model of model/ with parameters from block runs at that corner and one mismatch draw of the unit
+The corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -40 C, passives wcs) and ff_hot (ff
+devices, 1.32 V, 105 C, passives bcs), each with vref = 1.0 V. "Model" means the real-number model
+of model/ with parameters from block runs at that corner and one mismatch draw of the unit
 capacitors. "Extracted" means the comparator simulated from its drawn layout with the other blocks
 as schematics. "Schematic" means every block from its schematic. "CI" is the clean-clone run of
 .ci/run on commit a62750f, whose `signoff run signoff/sar_adc.toml` ran every bench at the three
-corners. The decision time is taken with
-each comparator input floating on 2.2 pF and 108 fF, as a top plate is during a conversion, and
-with the logic's eight inputs on decision.
+corners. The decision time is taken with each comparator input floating on 2.2 pF and 108 fF, as a
+top plate is during a conversion, and with the logic's eight inputs on decision.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
